@@ -1,0 +1,37 @@
+# organpressure-cdc build
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/cdc.toml
+
+.PHONY: all netlist rtl convert check test clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+rtl: build/rtl/cdc_ctrl.vvp
+
+# Make ~/.xschem first: xschem can exit 1 with no netlist without it
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) $(notdir $<) > /dev/null
+	@test -s $@
+
+build/rtl/cdc_ctrl.vvp: rtl/cdc_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+# One conversion at each of 4.5, 6.0 and 7.5 pF at the typical corner
+convert: all
+	signoff sim $(CONFIG) convert --corner tt --samples 0
+
+check:
+	python3 -m pytest -q tests
+
+test: all check
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+* One conversion, for scripts/convert.py
+* The caller includes the models and cells first and sets .param cx.
+
+.include ../spice/cdc_core.spice
+.include sensor.spice
+.include logic.spice
+
+* supplies, with the reference and the clock through real source resistance
+vdda vdda 0 {vdd}
+vref vrefsrc 0 {vref}
+rref vrefsrc vref 100
+vclk clksrc 0 pulse(0 {dvdd} 25u 20n 20n 24.98u 50u)
+rclk clksrc clk 1k
+
+* PD spans one falling clock edge so the logic resets, then START is held for a single conversion
+vpd pdsrc 0 pwl(0 {dvdd} 60u {dvdd} 60.1u 0)
+rpd pdsrc pd 1k
+vstart start 0 pwl(0 0 210u 0 210.1u {dvdd} 300u {dvdd} 300.1u 0)
+
+xcore vdda 0 vref clk pd exc sns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2 comp
++ cdc_core
+xsensor exc sns cdc_sensor cx={cx}
+xlogic clk pd start comp s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 drdy cdc_logic
+
+.tran 1u 4.3m
+.save v(xcore.v1) v(xcore.v2) v(xcore.vmid) v(drdy) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
++ v(d10) v(d11) v(d12) v(d13) i(vdda) i(vref)
+
+* conversion runs from the falling edge at 250 us, the fine step from 450 us, DRDY at 4250 us
+
+* integrator swings about VMID in the fine step, and the bank's own units, mismatch included
+.control
+run
+meas tran t_drdy when v(drdy)=0.8 rise=1
+meas tran i_vdda avg i(vdda) from=250u to=4250u
+meas tran i_vref avg i(vref) from=250u to=4250u
+meas tran bit0 find v(d0) at=4280u
+meas tran bit1 find v(d1) at=4280u
+meas tran bit2 find v(d2) at=4280u
+meas tran bit3 find v(d3) at=4280u
+meas tran bit4 find v(d4) at=4280u
+meas tran bit5 find v(d5) at=4280u
+meas tran bit6 find v(d6) at=4280u
+meas tran bit7 find v(d7) at=4280u
+meas tran bit8 find v(d8) at=4280u
+meas tran bit9 find v(d9) at=4280u
+meas tran bit10 find v(d10) at=4280u
+meas tran bit11 find v(d11) at=4280u
+meas tran bit12 find v(d12) at=4280u
+meas tran bit13 find v(d13) at=4280u
+let v1_about_mid = v(xcore.v1) - v(xcore.vmid)
+let v2_about_mid = v(xcore.v2) - v(xcore.vmid)
+meas tran v1_high max v1_about_mid from=450u to=4250u
+meas tran v1_low min v1_about_mid from=450u to=4250u
+meas tran v2_high max v2_about_mid from=450u to=4250u
+meas tran v2_low min v2_about_mid from=450u to=4250u
+let unit_sum = @c.xcore.xfront.xbank.xcu0.c1[capacitance] + @c.xcore.xfront.xbank.xcu1.c1[capacitance] + @c.xcore.xfront.xbank.xcu2.c1[capacitance] + @c.xcore.xfront.xbank.xcu3.c1[capacitance] + @c.xcore.xfront.xbank.xcu4.c1[capacitance] + @c.xcore.xfront.xbank.xcu5.c1[capacitance] + @c.xcore.xfront.xbank.xcu6.c1[capacitance] + @c.xcore.xfront.xbank.xcu7.c1[capacitance] + @c.xcore.xfront.xbank.xcu8.c1[capacitance] + @c.xcore.xfront.xbank.xcu9.c1[capacitance] + @c.xcore.xfront.xbank.xcu10.c1[capacitance] + @c.xcore.xfront.xbank.xcu11.c1[capacitance] + @c.xcore.xfront.xbank.xcu12.c1[capacitance] + @c.xcore.xfront.xbank.xcu13.c1[capacitance] + @c.xcore.xfront.xbank.xcu14.c1[capacitance] + @c.xcore.xfront.xbank.xcu15.c1[capacitance]
+let base_sum = @c.xcore.xfront.xbank.xcb0.c1[capacitance] + @c.xcore.xfront.xbank.xcb1.c1[capacitance] + @c.xcore.xfront.xbank.xcb2.c1[capacitance] + @c.xcore.xfront.xbank.xcb3.c1[capacitance] + @c.xcore.xfront.xbank.xcb4.c1[capacitance] + @c.xcore.xfront.xbank.xcb5.c1[capacitance] + @c.xcore.xfront.xbank.xcb6.c1[capacitance]
+let cu_f = unit_sum / 16
+let coff_f = base_sum
+print cu_f coff_f
+.endc

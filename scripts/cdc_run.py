@@ -1,0 +1,51 @@
+"""Decks that hold the control logic, run outside signoff's own deck runner"""
+
+import os
+import subprocess
+from pathlib import Path
+
+import cdc_measure as measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def write_deck(folder, body, parameters):
+    """Write a deck from a bench body, with the corner's models and cells and the given .params."""
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Link the logic beside the deck: ngspice lowers the case of a path in sim_args
+    link = folder / "cdc_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/rtl/cdc_ctrl.vvp")
+    logic = (ROOT / "benches/logic.spice").read_text().replace("$ROOT/build/rtl/cdc_ctrl.vvp", "./cdc_ctrl.vvp")
+    (folder / "logic.spice").write_text(logic)
+
+    text = (ROOT / "benches" / body).read_text()
+    text = text.replace(".include ../spice/", f".include {ROOT}/spice/")
+    text = text.replace(".include sensor.spice", f".include {ROOT}/benches/sensor.spice")
+    text = text.replace(".include logic.spice", f".include {folder}/logic.spice")
+    deck = folder / "run.sp"
+    deck.write_text(
+        f"{body} with {' '.join(f'{name}={value}' for name, value in parameters.items())}\n"
+        f".include {os.environ['SIGNOFF_HEADER']}\n"
+        f".include {os.environ['SIGNOFF_NETLIST']}\n"
+        + "".join(f".param {name}={value}\n" for name, value in parameters.items())
+        + text + ".end\n")
+    return deck
+
+
+def simulate(folder, body, parameters):
+    """Run one deck on one ngspice thread and return its values."""
+    deck = write_deck(folder, body, parameters)
+    print(f"{body}: running in {folder}", flush=True)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise measure.MeasureError(f"ngspice exited with {done.returncode}; see {folder}/run.log")
+    return measure.read_log(done.stdout + done.stderr)
+
+
+def corner():
+    """The corner's supply, reference and logic supply, and the run folder."""
+    return (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_DVDD"]),
+            Path(os.environ["SIGNOFF_DIR"]))

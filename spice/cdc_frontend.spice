@@ -1,0 +1,41 @@
+* Switched-capacitor front end
+
+.subckt cdc_frontend VREF VDDA VSSA EXC SNS VG PHI1 PHI2E PHI2 PHI1P
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 BASE_EN EXC_EN
+
+* bank: 16 units, 7-unit baseline and a spare on the sense node
+xbank SNS B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 BOFF VSSA cdc_capbank
+
+* unit plates go to VREF in phase 2 where selected
+xd0 VREF VDDA VSSA SEL0 PHI2 B0 cdc_plate_driver
+xd1 VREF VDDA VSSA SEL1 PHI2 B1 cdc_plate_driver
+xd2 VREF VDDA VSSA SEL2 PHI2 B2 cdc_plate_driver
+xd3 VREF VDDA VSSA SEL3 PHI2 B3 cdc_plate_driver
+xd4 VREF VDDA VSSA SEL4 PHI2 B4 cdc_plate_driver
+xd5 VREF VDDA VSSA SEL5 PHI2 B5 cdc_plate_driver
+xd6 VREF VDDA VSSA SEL6 PHI2 B6 cdc_plate_driver
+xd7 VREF VDDA VSSA SEL7 PHI2 B7 cdc_plate_driver
+xd8 VREF VDDA VSSA SEL8 PHI2 B8 cdc_plate_driver
+xd9 VREF VDDA VSSA SEL9 PHI2 B9 cdc_plate_driver
+xd10 VREF VDDA VSSA SEL10 PHI2 B10 cdc_plate_driver
+xd11 VREF VDDA VSSA SEL11 PHI2 B11 cdc_plate_driver
+xd12 VREF VDDA VSSA SEL12 PHI2 B12 cdc_plate_driver
+xd13 VREF VDDA VSSA SEL13 PHI2 B13 cdc_plate_driver
+xd14 VREF VDDA VSSA SEL14 PHI2 B14 cdc_plate_driver
+xd15 VREF VDDA VSSA SEL15 PHI2 B15 cdc_plate_driver
+
+* baseline plates in phase 2, excitation in phase 1
+xdoff VREF VDDA VSSA BASE_EN PHI2 BOFF cdc_plate_driver
+xdexc VREF VDDA VSSA EXC_EN PHI1P EXC cdc_plate_driver
+
+* S1 returns the sense node to VSSA, S2 joins it to the first integrator
+xs1 VDDA VSSA SNS VSSA PHI1 cdc_tgate
+xs2 VDDA VSSA SNS VG PHI2E cdc_tgate
+
+* estimated wire loads
+cwsns SNS VSSA 0.5p
+cwexc EXC VSSA 0.2p
+cwbank B0 VSSA 20f
+cwoff BOFF VSSA 50f
+
+.ends cdc_frontend

@@ -1,0 +1,122 @@
+"""Tests of the conversion figures"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import cdc_measure as measure  # noqa: E402
+
+LOG = """
+Circuit: conversion at 6.00 pF
+i_vdda              =  -5.702200e-07 from=  2.500000e-04 to=  4.250000e-03
+v1_high             =  2.500000e-01 at=  1.000000e-03
+cu_f = 4.2050000000e-13
+"""
+
+
+def bit_values(code, high=1.8):
+    return {f"bit{index}": high * ((code >> index) & 1) for index in range(measure.BITS)}
+
+
+def test_read_log_takes_every_value():
+    values = measure.read_log(LOG)
+    assert values["i_vdda"] == pytest.approx(-5.7022e-7)
+    assert values["v1_high"] == pytest.approx(0.25)
+    assert values["cu_f"] == pytest.approx(4.205e-13)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector v(xcore.v3)",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+    " meas tran v1_high max par('v(a)') failed!",
+])
+def test_read_log_refuses_failures(line):
+    with pytest.raises(measure.MeasureError):
+        measure.read_log(LOG + line + "\n")
+
+
+def test_read_log_accepts_a_small_shim_reversal():
+    line = "Error: time reversal (0.001950012351->0.001950011358) in Icarus Shim VPI!"
+    assert measure.read_log(LOG + line + "\n")["cu_f"] == pytest.approx(4.205e-13)
+
+
+def test_read_log_refuses_a_large_shim_reversal():
+    line = "Error: time reversal (0.001950012351->0.001950002351) in Icarus Shim VPI!"
+    with pytest.raises(measure.MeasureError, match="ran ahead"):
+        measure.read_log(LOG + line + "\n")
+
+
+def test_read_log_refuses_an_empty_log():
+    with pytest.raises(measure.MeasureError):
+        measure.read_log("Circuit: nothing\nNote: no values\n")
+
+
+def test_require_names_what_is_missing():
+    with pytest.raises(measure.MeasureError, match="coff_f"):
+        measure.require({"cu_f": 1.0}, "cu_f", "coff_f")
+
+
+def test_code_reads_bit_order():
+    # An asymmetric pattern: a swapped bit order reads another code
+    assert measure.code_of(bit_values(0b10110011100001), 0.9) == 0b10110011100001
+    assert measure.code_of(bit_values(1), 0.9) == 1
+    assert measure.code_of(bit_values(1 << 13), 0.9) == 8192
+
+
+def test_code_refuses_an_unknown_bit():
+    values = bit_values(7576)
+    values["bit5"] = 0.9
+    with pytest.raises(measure.MeasureError, match="bit 5"):
+        measure.code_of(values, 0.9)
+
+
+def test_code_refuses_a_missing_bit():
+    values = bit_values(7576)
+    del values["bit13"]
+    with pytest.raises(measure.MeasureError):
+        measure.code_of(values, 0.9)
+
+
+def test_capacitance_of_a_code():
+    assert measure.capacitance(1024, 0.42e-12, 2.94e-12) == pytest.approx(3.36e-12)
+    assert measure.capacitance(0, 0.42e-12, 2.94e-12) == pytest.approx(2.94e-12)
+    assert measure.capacitance(3072, 0.4e-12, 3e-12) == pytest.approx(4.2e-12)
+
+
+def test_nonlinearity_of_a_straight_line_is_zero():
+    assert measure.nonlinearity([(4.5, 10.0), (6.0, 13.0), (7.5, 16.0)]) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("offset", [1.0, -1.0, 0.5])
+def test_nonlinearity_reads_the_middle_offset(offset):
+    assert measure.nonlinearity([(4.5, 10.0), (6.0, 13.0 + offset), (7.5, 16.0)]) == pytest.approx(abs(offset))
+
+
+def test_nonlinearity_takes_points_in_any_order():
+    points = [(7.5, 16.0), (4.5, 10.0), (6.0, 13.25)]
+    assert measure.nonlinearity(points) == pytest.approx(0.25)
+    assert measure.nonlinearity(points[::-1]) == pytest.approx(0.25)
+
+
+def test_nonlinearity_uses_the_true_positions():
+    # Middle point a third of the way along, not half
+    assert measure.nonlinearity([(0.0, 0.0), (1.0, 1.0), (3.0, 6.0)]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("points", [[(4.5, 1.0), (7.5, 2.0)], [(4.5, 1.0), (4.5, 1.5), (7.5, 2.0)]])
+def test_nonlinearity_refuses_bad_points(points):
+    with pytest.raises(measure.MeasureError):
+        measure.nonlinearity(points)
+
+
+def test_power_counts_both_sources_with_sign():
+    assert measure.power(-1e-6, 1.8, -0.5e-6, 1.8) == pytest.approx(2.7e-6)
+    assert measure.power(-1e-6, 1.62, 0.0, 1.8) == pytest.approx(1.62e-6)
+    assert measure.power(1e-6, 1.8, 0.0, 1.8) < 0
+
+
+def test_swing_takes_the_larger_side_in_both_orders():
+    assert measure.swing(0.3, -0.1) == pytest.approx(0.3)
+    assert measure.swing(0.1, -0.3) == pytest.approx(0.3)
