@@ -14,8 +14,12 @@ c5 strobe 0 30f
 c6 r1 0 10f
 .tran 10n 120u
 * one whole cycle from the clock rise at 60 us
-.meas tran strobe_to_s2_open trig v(strobe) val={vdd/2} td=55u rise=1 targ v(phi2e) val={vdd/2} td=55u fall=1
-.meas tran strobe_to_s2_open_ns param='strobe_to_s2_open*1e9'
+.meas tran s2_open_to_strobe trig v(phi2e) val={vdd/2} td=55u fall=1 targ v(strobe) val={vdd/2} td=55u rise=1
+.meas tran s2_open_to_strobe_ns param='s2_open_to_strobe*1e9'
+.meas tran strobe_to_s1 trig v(strobe) val={vdd/2} td=55u rise=1 targ v(phi1) val={vdd/2} td=55u rise=1
+.meas tran strobe_to_s1_ns param='strobe_to_s1*1e9'
+.meas tran strobe_end_to_s2 trig v(strobe) val={vdd/2} td=80u fall=1 targ v(phi2e) val={vdd/2} td=80u rise=1
+.meas tran strobe_end_to_s2_ns param='strobe_end_to_s2*1e9'
 .meas tran gap_21 trig v(phi2e) val={vdd/2} td=55u fall=1 targ v(phi1) val={vdd/2} td=55u rise=1
 .meas tran gap_21_ns param='gap_21*1e9'
 .meas tran plate_after_s1 trig v(phi1) val={vdd/2} td=55u rise=1 targ v(phi2) val={vdd/2} td=55u fall=1
@@ -29,10 +33,6 @@ c6 r1 0 10f
 .meas tran plate_after_s2 trig v(phi2e) val={vdd/2} td=80u rise=1 targ v(phi2) val={vdd/2} td=80u rise=1
 .meas tran plate_after_s2_ns param='plate_after_s2*1e9'
 .meas tran exc_after_s2 trig v(phi2e) val={vdd/2} td=80u rise=1 targ v(phi1p) val={vdd/2} td=80u fall=1
-.meas tran exc_after_plates trig v(phi2) val={vdd/2} td=80u rise=1 targ v(phi1p) val={vdd/2} td=80u fall=1
-.meas tran exc_after_plates_ns param='exc_after_plates*1e9'
-.meas tran plates_after_exc trig v(phi1p) val={vdd/2} td=55u rise=1 targ v(phi2) val={vdd/2} td=55u fall=1
-.meas tran plates_after_exc_ns param='plates_after_exc*1e9'
 .meas tran exc_after_s2_ns param='exc_after_s2*1e9'
 .meas tran charge integ i(vdd) from=60u to=110u
 .meas tran charge_pc param='-charge*1e12'

@@ -25,8 +25,10 @@ xd14 VREF VDDA VSSA SEL14 PHI2 B14 cdc_plate_driver
 xd15 VREF VDDA VSSA SEL15 PHI2 B15 cdc_plate_driver
 
 * baseline plates in phase 2, excitation in phase 1
-xdoff VREF VDDA VSSA BASE_EN PHI2 BOFF cdc_plate_driver
-xdexc VREF VDDA VSSA EXC_EN PHI1P EXC cdc_plate_driver
+* One driver per 0.45 pF of load, so every edge at the sense node has the same time constant:
+* 7 for the baseline, 16 for a sensor of about 6 pF with its 1 pF lead.
+xdoff VREF VDDA VSSA BASE_EN PHI2 BOFF cdc_plate_driver m=7
+xdexc VREF VDDA VSSA EXC_EN PHI1P EXC cdc_plate_driver m=16
 
 * S1 returns the sense node to VSSA, S2 joins it to the first integrator
 xs1 VDDA VSSA SNS VSSA PHI1 cdc_tgate

@@ -10,9 +10,9 @@ L 4 -80 -305 80 -305 {}
 L 4 80 -305 80 305 {}
 L 4 80 305 -80 305 {}
 L 4 -80 305 -80 -305 {}
-B 5 -102.5 -287.5 -97.5 -283.5 {name=TOP dir=inout}
-L 4 -100 -285 -80 -285 {}
-T {TOP} -75 -292 0 0 0.15 0.15 {}
+B 5 97.5 -287.5 102.5 -283.5 {name=TOP dir=inout}
+L 4 100 -285 80 -285 {}
+T {TOP} 75 -292 0 1 0.15 0.15 {}
 B 5 -102.5 -257.5 -97.5 -253.5 {name=B0 dir=in}
 L 4 -100 -255 -80 -255 {}
 T {B0} -75 -262 0 0 0.15 0.15 {}

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had no part in it. They worked concrete cases
+through it and recomputed its budgets, without simulating a circuit. A second review of the plan
+added three cases (R2-1 to R2-3). The table keeps each finding, its fix and the run that now covers
+it. The runs are those of ``signoff/cdc.toml``, and every figure they give comes from the
+schematic until the capacitor bank is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The cascade-of-integrators residue was budgeted at its rms value, but the linearity rows are
+       peak figures. With 74 fine decisions the residue alone peaks at 0.6 to 1.2 fF.
+     - serious
+     - The code adds the decision that the strobe takes on the last packet, weighted by 1.5
+       feedback units, which brings the ideal-loop peak to 0.55 fF over 4 to 8 pF. The fine step
+       has 76 packets (cycles 4 to 79).
+     - ``convert.nonlinearity_ff``; the ``inl`` row once the model exists
+   * - DR-2
+     - A delaying second integrator with Cs2 = Cint2 and 2 : 1 comparator weights swings past the
+       supply.
+     - serious
+     - Cs2 / Cint2 = 2 pF / 6 pF and comparator pair widths 8 um : 12 um.
+     - ``convert.v1_swing_v`` and ``convert.v2_swing_v`` against the project's rows of 0.35 V
+   * - DR-3
+     - S1 returned every packet to a weak common-mode node, leaving a residue that depends on the
+       packet's sign and size.
+     - serious
+     - The sense node is referenced to ground. S1 returns it to VSSA, and the first amplifier's
+       PMOS input pair holds its virtual ground at VSSA.
+     - ``convert.nonlinearity_ff``, ``wakeup.wake_error_ff``
+   * - DR-4
+     - About 70 short-channel gates on VDDA leak 32 nA at ff_hot against 20 nA.
+     - serious
+     - HVT PMOS with L of 0.6 um or more, NMOS with L of 0.5 um in every gate that holds state
+       in power-down, and a budget by leaf.
+     - ``pd_current.pd_current_na`` and the per-leaf figures of the same run
+   * - DR-5
+     - Phase margin was checked only while integrating, where the feedback factor is 0.3.
+     - moderate
+     - The stability bench breaks each loop in the integrating and holding configurations at the
+       smallest load. In reset the series switch opens and there is no loop.
+     - ``stability.pm_int1_deg``, ``stability.pm_int2_deg``
+   * - DR-6
+     - The code wrapped to 0 above the range.
+     - moderate
+     - The logic clamps the code to 0 to 16383.
+     - the logic bench with over-range and under-range inputs, not built yet (listed as pending)
+   * - DR-7
+     - The wake-up reference was the second conversion after enable, which is not a steady state.
+     - moderate
+     - The reference conversion starts 500 us after enable in the same run, and the wake-up
+       conversion starts 100 us after a later enable.
+     - ``wakeup.wake_error_ff``
+   * - DR-8
+     - The CPU budget left out the seeded runs and the faults.
+     - moderate
+     - Each conversion runs as its own ngspice process, one thread each, so the corners and seeds
+       run side by side. The measured time is given in the README.
+     - the time of ``.ci/run``
+   * - DR-9
+     - The reference charge left out the EXC lead and the plates.
+     - moderate
+     - Budget ``(2 Cx + 1.3 pF) VREF f``.
+     - ``convert.power_uw`` against ``active_power`` and ``active_power_stretch``
+   * - DR-10
+     - A slow drift common to both phases hardly moves the reading. OTA1 offset drift is what
+       moves it, by 1 fF per 0.1 mV.
+     - minor
+     - The wake-up row holds the offset drift.
+     - ``wakeup.wake_error_ff``
+   * - R2-1
+     - An integrator reset dumps up to 7 pC on a weak VMID node, and the next coarse decision
+       reads the error (7.69 pF lands 0.7 Cu off).
+     - serious
+     - VMID is buffered by class-AB source followers (about 175 nA). After a 7 pC kick of either
+       sign it settles within 5 mV in 7.9 us at tt and 9.9 us at ss_cold, inside the 25 us reset
+       window.
+     - ``bias.kick_settle_us``; ``convert.error_7p69_ff`` against the project's row
+   * - R2-2
+     - The 1 fF linearity budget leaves out code rounding (0.2 fF), the cap-high corner (x 1.13) and
+       the three-point difference, which doubles a peak error.
+     - serious
+     - Not fixed in this release. A finer readout of the final residue needs extra comparator
+       levels and core ports. The case is listed as pending, and the nonlinearity row shows
+       where the transistor conversion stands.
+     - ``convert.nonlinearity_ff``; the ``inl`` row once the model exists
+   * - R2-3
+     - A single conversion followed by power-down had no defined end and could lose its code.
+     - moderate
+     - A started conversion always finishes, including its last strobe, DOUT and DRDY, whenever
+       START falls. PD may rise only after DRDY.
+     - ``tests/bench/cdc_ctrl_start_tb.sv`` (START falling in cycles 1, 2, 40, 78 and 79); the
+       convert bench drops START 50 us into its conversion
+
+Changes made after the review
+-----------------------------
+
+Four details of the plan changed during design. They are listed so that the next review can check
+them against the same cases.
+
+* The comparator is strobed on the rising clock edge, about 20 ns before S2 opens, and the reset
+  window is the whole of phase 1 after that. Charge on the virtual ground is conserved while the
+  amplifier recovers, so the window does not need to end 8 us before phase 2.
+* The bank's plates rise about 0.1 us before EXC falls and return 0.1 us after EXC rises, so the
+  sense node only moves upward while it is joined to the first integrator.
+* The logic has a seventh output, EXC_EN, armed on the rising clock edge, so EXC is still in idle.
+* The bias block draws about 210 nA at tt against the 80 nA budgeted, because of the VMID buffer
+  that R2-1 needs.
