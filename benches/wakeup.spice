@@ -30,8 +30,8 @@ xlogic clk pd start comp s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 b
 
 .control
 run
-meas tran drdy_ref_us when v(drdy)=0.8 rise=1
-meas tran drdy_wake_us when v(drdy)=0.8 rise=2
+meas tran t_ready_reference when v(drdy)=0.8 rise=1
+meas tran t_ready_wake when v(drdy)=0.8 rise=2
 meas tran ref0 find v(d0) at=4580u
 meas tran wake0 find v(d0) at=9180u
 meas tran ref1 find v(d1) at=4580u

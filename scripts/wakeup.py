@@ -14,7 +14,7 @@ def main():
     values = cdc_run.simulate(base / "wakeup", "wakeup.spice", {})
 
     # Both conversions must have finished, or the codes are not this run's
-    reference_ready, wake_ready = measure.require(values, "drdy_ref_us", "drdy_wake_us")
+    reference_ready, wake_ready = measure.require(values, "t_ready_reference", "t_ready_wake")
     if not 4.2e-3 < reference_ready < 4.6e-3 or not 8.9e-3 < wake_ready < 9.2e-3:
         raise measure.MeasureError(f"DRDY at {reference_ready:g} s and {wake_ready:g} s, not after each conversion")
 

@@ -19,7 +19,14 @@ xint1 VDDA VSSA VG1 V1 VMID IB1 PD R1 R1B cdc_int1
 xint2 VDDA VSSA V1 V2 VMID IB2 PD PHI1 PHI2E R2 R2B cdc_int2
 
 * weights 2 : 3 on v1 and v2 against VMID
-xcomp VDDA VSSA V1 VMID V2 VMID STROBE COMP cdc_comparator
+* The comparator reads VMID from two sampled copies, released with S2 before the strobe. Each copy
+* carries about the capacitance of the integrator output it faces, so the strobe kicks both inputs
+* of a pair alike. Read straight from the stiff VMID, the kick on v1 and v2 alone was a 25 mV offset.
+xcomp VDDA VSSA V1 REF1 V2 REF2 STROBE COMP cdc_comparator
+xref1 VDDA VSSA VMID REF1 PHI2E cdc_tgate
+xref2 VDDA VSSA VMID REF2 PHI2E cdc_tgate
+xcref1 REF1 VSSA sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
+xcref2 REF2 VSSA sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 m=1
 
 * VMID decoupling, 10 pF
 xcmid VMID VSSA sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56 MF=1 m=1
