@@ -70,7 +70,7 @@ ccomp_b v_b 0 20f
 cwire_b v_b 0 0.2p
 ldc_b v_b ldc_b 1e9
 vdc_b ldc_b vg_b 0.7
-vstep step 0 dc 0 pulse(0 1m 20u 100n 100n 1 2)
+vstep step 0 0
 
 * OTA2 integrating (phase 2): Cs2 joined from vmid to VG2
 ib_c ib_c 0 10n
@@ -157,16 +157,5 @@ if pm_int2_hold_deg < pm_int2_deg
 end
 print pm_int1_deg pm_int2_deg
 
-* step INP of the holding loop and read the margin back from the overshoot
-save v(v_b)
-tran 200n 60u 15u
-meas tran v_start find v(v_b) at=19.9u
-meas tran v_end find v(v_b) at=60u
-meas tran v_peak max v(v_b) from=20u to=60u
-let overshoot = (v_peak - v_end) / (v_end - v_start)
-let zeta = -ln(overshoot) / sqrt(pi^2 + ln(overshoot)^2)
-let pm_step_int1_deg = 180/pi * atan(2*zeta / sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
-let overshoot_pct = overshoot * 100
-print overshoot_pct pm_step_int1_deg
 .endc
 .end

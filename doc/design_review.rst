@@ -104,14 +104,16 @@ schematic until the capacitor bank is drawn.
 Changes made after the review
 -----------------------------
 
-Four details of the plan changed during design. They are listed so that the next review can check
+Five details of the plan changed during design. They are listed so that the next review can check
 them against the same cases.
 
-* The comparator is strobed on the rising clock edge, about 20 ns before S2 opens, and the reset
-  window is the whole of phase 1 after that. Charge on the virtual ground is conserved while the
+* The comparator is strobed early in phase 1, 7 to 17 ns after S2 opens and 18 to 37 ns before S1
+  closes, and the reset window is the whole of phase 1 after that. Charge on the virtual ground is conserved while the
   amplifier recovers, so the window does not need to end 8 us before phase 2.
-* The bank's plates rise about 0.1 us before EXC falls and return 0.1 us after EXC rises, so the
-  sense node only moves upward while it is joined to the first integrator.
 * The logic has a seventh output, EXC_EN, armed on the rising clock edge, so EXC is still in idle.
+* Every bottom-plate edge has the same time constant (one weak driver per 0.45 pF of plate), so the
+  sense node sees little more than the net packet, rather than EXC leading or lagging the plates.
+* The comparator reads VMID through two sampled copies whose capacitance matches v1 and v2, so its
+  kickback is common to both inputs of a pair.
 * The bias block draws about 210 nA at tt against the 80 nA budgeted, because of the VMID buffer
   that R2-1 needs.

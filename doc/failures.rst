@@ -40,15 +40,17 @@ reads X, and Verilog counts 0 to X and X to 1 as two rising edges, so the logic 
 packets per clock cycle and finished a conversion after 40 cycles. The bridge now has one
 threshold at half of DVDD.
 
-Excitation fell before the plates rose
---------------------------------------
+Excitation and plates pulled the virtual ground apart
+-----------------------------------------------------
 
-EXC and the bank's bottom plates switched on the same phase edge. EXC, driving the sensor, fell
-first, so the sense node and the virtual ground dipped by up to 0.3 V before the plates caught up.
-Below about -0.3 V the NMOS switch junctions conduct and take charge from the integrating node,
-more so at large sensor values. The phase generator now raises the plates one delay chain (about
-0.1 us) before EXC falls, and returns them one chain after EXC rises, so the transient at the sense
-node is positive while it is joined to the integrator.
+EXC and the bank's bottom plates switched on one phase edge with fast drivers. EXC, driving the
+sensor, fell first, so the sense node and the virtual ground dipped by up to 0.3 V before the
+plates caught up, and below about -0.3 V the NMOS switch junctions conduct and take charge from the
+integrating node. Raising the plates 0.1 us ahead of EXC instead sent the node 0.5 V positive, and
+the first amplifier, which sinks hard through its Miller capacitor but sources only 150 nA, then
+took 20 us and more to return the charge. Now every plate edge has the same time constant: the
+unit driver is a weak inverter (PMOS 0.42/3.5, NMOS 0.42/14, about 0.2 us on a unit), the baseline
+takes 7 drivers in parallel and EXC 16, so the sense node sees little more than the net packet.
 
 HVT PMOS leaked microamps at the slow corner
 --------------------------------------------
@@ -78,3 +80,64 @@ A conversion deck ran twice
 ngspice in batch mode runs the analysis once for the deck's own .meas lines and again for the run
 command of its control block. The logic in d_cosim cannot restart, so the second run converted
 nothing and doubled the time. Decks with a control block now measure in that block only.
+
+Comparator offset from its own kickback
+---------------------------------------
+
+When the strobe tail switch closes, the gates of both input pairs are pulled down through their
+gate-source capacitance. The positive inputs sit on v1 and v2, which present about 0.5 pF at that
+instant, while the negative inputs sat on VMID with its 10 pF and buffer. The strobe moved v1 by
+-13 mV and v2 by -19 mV against VMID, a dynamic offset of about 25 mV that made the coarse search
+pick k = 6 at 6 pF (x = 7.27 units). The comparator now reads VMID through two copies, sampled
+in phase 2 and released with S2 before the strobe, each on 0.5 pF, so the kick is common to both
+inputs of a pair. The 6.0 pF error went from +16.4 fF to -6.6 fF.
+
+Symbol pin order reordered the bank's ports
+-------------------------------------------
+
+Once a symbol sat beside the capacitor bank's schematic, xschem took the subcircuit's port order
+from the symbol's pin placement and netlisted VSSA first and TOP last. The hand-written front end
+then joined the sense node to VSSA. The symbol now places TOP on the right, and a test checks the
+port order of every netlisted leaf cell.
+
+Netlister exit code from a schematic comment
+--------------------------------------------
+
+xschem exits with 10 when a text in a schematic holds a semicolon, though it still writes the
+netlist, so make stopped. The schematics' texts use commas instead.
+
+Nonlinearity
+------------
+
+The nonlinearity row (6.0 pF against the line through 4.5 and 7.5 pF, at most 1 fF) is not met.
+The ideal loop with the same logic reaches 0.2 fF at these three points, so what remains is
+analog. These are the recorded attempts, each a convert run at tt on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - nonlinearity_ff
+   * - 1
+     - EXC and plates on one edge, fast drivers
+     - 32.3
+   * - 2
+     - plates rise 0.1 us before EXC falls
+     - 15.8
+   * - 3
+     - every plate edge with one time constant, one driver per 0.45 pF
+     - 7.8
+   * - 4
+     - strobe after S2 opens
+     - 16.4
+   * - 5
+     - smaller comparator input pairs
+     - 15.2
+   * - 6
+     - comparator reads sampled copies of VMID
+     - 8.0
+
+The first integrator swings 0.57 V about VMID in the fine step against 0.35 V, and the
+first amplifier's class-A output sources only 150 nA, so positive packets slew for up to 15 us. The
+next lever is a class-AB output stage in the first amplifier.

@@ -74,7 +74,67 @@ C {lab_pin.sym} 420 -70 0 1 {name=l37 lab=OUT}
 C {lab_pin.sym} 420 -130 0 1 {name=l38 lab=VDDA}
 C {lab_pin.sym} 380 -100 0 0 {name=l39 lab=IBIAS}
 C {lab_pin.sym} 420 -100 0 1 {name=l40 lab=VDDA}
-T {second-stage source, 10 units: 150 nA for p2} 490 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=M7K L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 1030 0 1 {name=l1037 lab=OUT}
+C {lab_pin.sym} 420 970 0 1 {name=l1038 lab=VDDA}
+C {lab_pin.sym} 380 1000 0 0 {name=l1039 lab=IBIAS}
+C {lab_pin.sym} 420 1000 0 1 {name=l1040 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1100 0 0 {name=M7L L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 1130 0 1 {name=l1047 lab=OUT}
+C {lab_pin.sym} 420 1070 0 1 {name=l1048 lab=VDDA}
+C {lab_pin.sym} 380 1100 0 0 {name=l1049 lab=IBIAS}
+C {lab_pin.sym} 420 1100 0 1 {name=l1050 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M7M L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 1230 0 1 {name=l1057 lab=OUT}
+C {lab_pin.sym} 420 1170 0 1 {name=l1058 lab=VDDA}
+C {lab_pin.sym} 380 1200 0 0 {name=l1059 lab=IBIAS}
+C {lab_pin.sym} 420 1200 0 1 {name=l1060 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=M7N L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 1330 0 1 {name=l1067 lab=OUT}
+C {lab_pin.sym} 420 1270 0 1 {name=l1068 lab=VDDA}
+C {lab_pin.sym} 380 1300 0 0 {name=l1069 lab=IBIAS}
+C {lab_pin.sym} 420 1300 0 1 {name=l1070 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M7O L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 1430 0 1 {name=l1077 lab=OUT}
+C {lab_pin.sym} 420 1370 0 1 {name=l1078 lab=VDDA}
+C {lab_pin.sym} 380 1400 0 0 {name=l1079 lab=IBIAS}
+C {lab_pin.sym} 420 1400 0 1 {name=l1080 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=M7P L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 1530 0 1 {name=l1087 lab=OUT}
+C {lab_pin.sym} 420 1470 0 1 {name=l1088 lab=VDDA}
+C {lab_pin.sym} 380 1500 0 0 {name=l1089 lab=IBIAS}
+C {lab_pin.sym} 420 1500 0 1 {name=l1090 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M7Q L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 1630 0 1 {name=l1097 lab=OUT}
+C {lab_pin.sym} 420 1570 0 1 {name=l1098 lab=VDDA}
+C {lab_pin.sym} 380 1600 0 0 {name=l1099 lab=IBIAS}
+C {lab_pin.sym} 420 1600 0 1 {name=l1100 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1700 0 0 {name=M7R L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 1730 0 1 {name=l1107 lab=OUT}
+C {lab_pin.sym} 420 1670 0 1 {name=l1108 lab=VDDA}
+C {lab_pin.sym} 380 1700 0 0 {name=l1109 lab=IBIAS}
+C {lab_pin.sym} 420 1700 0 1 {name=l1110 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=M7S L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 1830 0 1 {name=l1117 lab=OUT}
+C {lab_pin.sym} 420 1770 0 1 {name=l1118 lab=VDDA}
+C {lab_pin.sym} 380 1800 0 0 {name=l1119 lab=IBIAS}
+C {lab_pin.sym} 420 1800 0 1 {name=l1120 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1900 0 0 {name=M7T L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 1930 0 1 {name=l1127 lab=OUT}
+C {lab_pin.sym} 420 1870 0 1 {name=l1128 lab=VDDA}
+C {lab_pin.sym} 380 1900 0 0 {name=l1129 lab=IBIAS}
+C {lab_pin.sym} 420 1900 0 1 {name=l1130 lab=VDDA}
+T {second-stage source, 20 units: 300 nA, so the first integrator sources a 1.4 pC packet well within phase 2. Units, not wider devices: at L=8 the kit's W=2 PMOS carries no more subthreshold current than W=1} 490 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M7B L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 30 0 1 {name=l41 lab=OUT}
@@ -193,7 +253,7 @@ C {lab_pin.sym} 1120 50 0 1 {name=l113 lab=XD}
 C {lab_pin.sym} 1120 110 0 1 {name=l114 lab=VSSA}
 C {lab_pin.sym} 1080 80 0 0 {name=l115 lab=D1}
 C {lab_pin.sym} 1120 80 0 1 {name=l116 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -900 0 0 {name=M6 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -900 0 0 {name=M6 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1920 -930 0 1 {name=l117 lab=OUT}
 C {lab_pin.sym} 1920 -870 0 1 {name=l118 lab=VSSA}
