@@ -104,7 +104,7 @@ schematic until the capacitor bank is drawn.
 Changes made after the review
 -----------------------------
 
-Five details of the plan changed during design. They are listed so that the next review can check
+Five details of the plan changed, and two budgets grew during design. They are listed so that the next review can check
 them against the same cases.
 
 * The comparator is strobed early in phase 1, 7 to 17 ns after S2 opens and 18 to 37 ns before S1
@@ -116,4 +116,6 @@ them against the same cases.
 * The comparator reads VMID through two sampled copies whose capacitance matches v1 and v2, so its
   kickback is common to both inputs of a pair.
 * The bias block draws about 210 nA at tt against the 80 nA budgeted, because of the VMID buffer
-  that R2-1 needs.
+  that R2-1 needs, and the first amplifier about 435 nA against 300 nA, because its output must
+  source a 1.4 pC packet within phase 2 at ss_cold. Active power is 2.6 uW at tt against the
+  4 uW row, and the 2 uW stretch row is missed.

@@ -81,6 +81,15 @@ ngspice in batch mode runs the analysis once for the deck's own .meas lines and 
 command of its control block. The logic in d_cosim cannot restart, so the second run converted
 nothing and doubled the time. Decks with a control block now measure in that block only.
 
+Wider PMOS units carried no more current
+----------------------------------------
+
+The first try at doubling the amplifier's output source widened its ten L = 8 um mirror units from
+W = 1 to W = 2 um. The supply current did not move. In the kit's models a W = 2 um pfet_01v8 at
+L = 8 um carries the same subthreshold current as a W = 1 um one (4.8 nA against 4.8 nA at
+Vsg = 0.9 V), so the ratio of a mirror is only what its unit count says. The output now has 20
+units of W = 1 um.
+
 Comparator offset from its own kickback
 ---------------------------------------
 

@@ -31,7 +31,43 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 bench that made it. The specification's rows and their status are printed by `signoff run` and
 listed in `signoff/pending`.
 
-RESULTS_TABLE
+The rows below come from `signoff run signoff/cdc.toml` at the three locked corners (tt 1.8 V 27 C,
+ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C), all on the schematic.
+
+| Row | Bench | Limit | Result | Status |
+|---|---|---|---|---|
+| Reading at 6.0 pF, typical (function_typ) | convert | within 30 fF | -6.6 fF at tt | met |
+| Reading at 6.0 pF, every corner (function) | convert | within 60 fF | -6.1 to -7.7 fF | met |
+| Nonlinearity, 6.0 pF against the 4.5 and 7.5 pF line | convert | at most 1 fF | 0.21 fF tt, 1.16 fF ss_cold, 0.18 fF ff_hot | not met at ss_cold |
+| Nonlinearity with mismatch, 5 fixed seeds | convert | at most 1 fF | 0.82 fF worst | met |
+| Active power at tt | convert | at most 4 uW (stretch 2 uW) | 2.62 uW | met (stretch not met) |
+| Wake-up, conversion 100 us after enable | wakeup | at most 2 fF | 0 fF at every corner | met |
+| Power-down current at ff_hot | pd_current | at most 20 nA | 6.1 nA | met |
+| Phase margin, first integrator | stability | at least 55 deg | 61.9 deg worst | met |
+| Phase margin, second integrator | stability | at least 55 deg | 76.4 deg worst | met |
+| Bias start-up from zero | startup | at most 50 us | 10.2 us worst (ss_cold) | met |
+| Noise, INL, model agreement | model | | the model is not built yet | open |
+| Logic bench, reset test, slack, routing | logic, flow | | not built yet | open |
+
+The project's own rows, from the same run:
+
+| Row | Bench | Limit | Result | Status |
+|---|---|---|---|---|
+| First integrator swing about VMID | convert | at most 0.35 V | 0.57 V (tt) | not met |
+| Second integrator swing about VMID | convert | at most 0.35 V | 0.34 V (ss_cold) | met |
+| Reading at 7.69 pF, after large resets | convert | within 60 fF | -8.9 fF worst | met |
+| Phase order: strobe after S2 opens, before S1 closes | phases | at least 2 ns and 5 ns | 6.7 ns and 18 ns worst | met |
+| Non-overlap and plate timing | phases | at least 5 ns | 20 ns worst | met |
+| VMID settling after a 7 pC reset kick | bias | at most 15 us | 9.9 us (ss_cold) | met |
+| Comparator leakage, strobe low | comparator | at most 2 nA | 0.10 nA | met |
+
+At tt the four conversions read codes 3776, 7427, 11079 and 11543 for 4.5, 6.0, 7.5 and 7.69 pF.
+The readings sit 6 to 7 fF low at every point, which is a gain and offset error that the
+untrimmed rows allow. Every open item, with its reason, is listed in `signoff/pending`.
+
+One conversion (4.3 ms of simulated time) takes 3 min 22 s on one ngspice thread of this machine
+at tt, over the 2 min that was planned. The convert bench runs its four conversions side by side,
+and the whole `signoff run` took 35 min (2119 s) on 8 cores.
 
 ## Using the macro
 
