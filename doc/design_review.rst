@@ -40,8 +40,9 @@ schematic until the capacitor bank is drawn.
    * - DR-4
      - About 70 short-channel gates on VDDA leak 32 nA at ff_hot against 20 nA.
      - serious
-     - HVT PMOS with L of 0.6 um or more, NMOS with L of 0.5 um in every gate that holds state
-       in power-down, and a budget by leaf.
+     - HVT PMOS and NMOS with L of 0.5 um or more in the gates that sit on VDDA through
+       power-down, and a budget by leaf. The core draws 6.1 nA at ff_hot, 3.9 nA of it in the phase
+       generator, whose clock input still toggles.
      - ``pd_current.pd_current_na`` and the per-leaf figures of the same run
    * - DR-5
      - Phase margin was checked only while integrating, where the feedback factor is 0.3.

@@ -67,7 +67,8 @@ untrimmed rows allow. Every open item, with its reason, is listed in `signoff/pe
 
 One conversion (4.3 ms of simulated time) takes 3 min 22 s on one ngspice thread of this machine
 at tt, over the 2 min that was planned. The convert bench runs its four conversions side by side,
-and the whole `signoff run` took 35 min (2119 s) on 8 cores.
+and `bash .ci/run` on a clean clone took about 26 min on 8 cores, of which 1503 s were the
+simulations of `signoff run`.
 
 ## Using the macro
 
