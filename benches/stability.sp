@@ -55,7 +55,7 @@ vdc_n ldc_n vg_n 0.7
 
 * OTA1 holding (phase 1): S2 open, v1 samples onto Cs2
 ib_b ib_b 0 30n
-xota_b vdda 0 step vg_b p_b ib_b pd cdc_ota
+xota_b vdda 0 0 vg_b p_b ib_b pd cdc_ota
 vprobe_b p_b y_b dc 0 ac 1
 iprobe_b 0 p_b dc 0 ac 0
 xser_b vdda 0 y_b v_b on cdc_tgate
@@ -70,7 +70,6 @@ ccomp_b v_b 0 20f
 cwire_b v_b 0 0.2p
 ldc_b v_b ldc_b 1e9
 vdc_b ldc_b vg_b 0.7
-vstep step 0 0
 
 * OTA2 integrating (phase 2): Cs2 joined from vmid to VG2
 ib_c ib_c 0 10n
