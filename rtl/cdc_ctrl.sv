@@ -6,7 +6,7 @@ module cdc_ctrl (
     input  logic        clk,
     input  logic        pd,
     input  logic        start,
-    input  logic        comp,
+    input  logic [2:0]  comp,
     output logic [15:0] sel,
     output logic        base_en,
     output logic        exc_en,
@@ -18,10 +18,15 @@ module cdc_ctrl (
 
     localparam int Packets = 80;
     localparam int FineFirst = 4;
-    localparam int FinePackets = Packets - FineFirst;
-    localparam int Triangle = FinePackets * (FinePackets - 1) / 2;
-    // 1536 / Triangle in 16-bit fixed point, so one code is Cu / 1024
-    localparam int Scale = (1536 * 65536 + Triangle / 2) / Triangle;
+    localparam int EndRun = 8;
+
+    // Estimate constants in codes times 2^24, as printed by scripts/fit_estimate.py (a1 0.391487,
+    // a2 0.897145, b -1.916111 from the ideal loop over 4 to 8 pF at Cu = 0.42 pF, T = 1.5)
+    localparam int Fraction = 24;
+    localparam longint Gain = 64'sd5871452;
+    localparam longint Last78 = 64'sd2298597;
+    localparam longint Last79 = 64'sd5267543;
+    localparam longint Offset = -64'sd11250357;
 
     logic        active;
     logic        armed;      // a packet follows at the next falling edge
@@ -30,8 +35,10 @@ module cdc_ctrl (
     logic [3:0]  step;
     logic [3:0]  band;       // k, the coarse result
     logic [3:0]  pointer;    // DWA start of the next fine packet
-    logic [6:0]  sum1;
-    logic [12:0] sum2;
+    logic [1:0]  previous;   // level of the last fine strobe
+    logic [3:0]  pinned;     // fine strobes in a row at the end of the CDAC
+    logic [10:0] sum1;
+    logic [15:0] sum2;
 
     // Take a run of units from a start position, wrapping round the 16
     function automatic logic [15:0] rotate_units(input logic [4:0] count, input logic [3:0] first);
@@ -40,15 +47,24 @@ module cdc_ctrl (
         return run[15:0] | run[31:16];
     endfunction
 
-    // Form the code from k, the CoI sum and the last decision, clamped
-    function automatic logic [13:0] code_of(input logic [3:0] k, input logic [12:0] coi, input logic last);
-        logic signed [31:0] fraction;
-        logic signed [31:0] code;
-        fraction = ((2 * $signed({19'd0, coi}) + 2 * $signed({31'd0, last}) - 1) * Scale + 32768) >>> 16;
-        code = 1024 * ($signed({28'd0, k}) - 1) + fraction;
-        if (code < 0) code = 0;
-        if (code > 16383) code = 16383;
-        return code[13:0];
+    // Count the comparators that decided 1, reading a bubble as its count
+    function automatic logic [1:0] level_of(input logic [2:0] decisions);
+        return {1'b0, decisions[0]} + {1'b0, decisions[1]} + {1'b0, decisions[2]};
+    endfunction
+
+    // Flag a level that keeps the CDAC at 0 or 16 units
+    function automatic logic at_end(input logic [3:0] k, input logic [1:0] last);
+        return (k == 4'd1 && last == 2'd0) || (k == 4'd14 && last == 2'd3);
+    endfunction
+
+    // Form the code from the CoI sum and the last two levels, rounded and clamped
+    function automatic logic [13:0] code_of(input logic [15:0] coi, input logic [1:0] last78, input logic [1:0] last79);
+        longint scaled;
+        scaled = longint'(coi) * Gain + longint'(last78) * Last78 + longint'(last79) * Last79 + Offset;
+        scaled = (scaled + (64'sd1 <<< (Fraction - 1))) >>> Fraction;
+        if (scaled < 0) scaled = 0;
+        if (scaled > 16383) scaled = 16383;
+        return scaled[13:0];
     endfunction
 
     // Clamp the coarse result to the fine range
@@ -78,6 +94,8 @@ module cdc_ctrl (
             step <= '0;
             band <= '0;
             pointer <= '0;
+            previous <= '0;
+            pinned <= '0;
             sum1 <= '0;
             sum2 <= '0;
             sel <= '0;
@@ -91,7 +109,7 @@ module cdc_ctrl (
             logic [6:0] next;
             logic [4:0] units;
             logic [3:0] k;
-            logic       high;
+            logic [1:0] last;
 
             drdy <= 1'b0;
             begin_new = 1'b0;
@@ -99,7 +117,14 @@ module cdc_ctrl (
 
             // Finish a conversion on the decision that follows its last packet
             if (active && packet == Packets - 1) begin
-                dout <= code_of(band, sum2, comp);
+                last = level_of(comp);
+
+                // Force 0 or 16383 where the last strobes all kept the CDAC at 0 or 16 units, because the
+                // estimate alone stops near 26 and 16331. In range, no more than two strobes in a row do.
+                if (at_end(band, last) && pinned >= EndRun - 1)
+                    dout <= band == 4'd1 ? 14'd0 : 14'd16383;
+                else
+                    dout <= code_of(sum2, previous, last);
                 drdy <= 1'b1;
                 begin_new = armed;
                 active <= armed;
@@ -112,7 +137,6 @@ module cdc_ctrl (
 
             if (active && packet != Packets - 1 || begin_new) begin
                 k = band;
-                high = 1'b0;
                 units = 5'd8;
 
                 // Search the band on packets 0 to 3
@@ -121,21 +145,26 @@ module cdc_ctrl (
                     sum1 <= '0;
                     sum2 <= '0;
                 end else if (next < FineFirst) begin
-                    units = comp ? level + {1'b0, step} : level - {1'b0, step};
+                    units = comp[1] ? level + {1'b0, step} : level - {1'b0, step};
                     step <= step >> 1;
                 end else begin
-                    // Fine packets: k - 1 units first, then k + 2 after a 1 and k - 1 after a 0
+                    // Fine packets: k units first, then k - 1 plus the level of the last strobe
                     if (next == FineFirst) begin
-                        k = clamp_band(comp ? level : level - 5'd1);
+                        k = clamp_band(comp[1] ? level : level - 5'd1);
                         band <= k;
+                        units = {1'b0, k};
+                        previous <= '0;
+                        pinned <= '0;
                     end else begin
-                        high = comp;
+                        last = level_of(comp);
+                        units = {1'b0, k} - 5'd1 + {3'd0, last};
+                        previous <= last;
+                        pinned <= !at_end(k, last) ? 4'd0 : pinned == 4'd15 ? pinned : pinned + 4'd1;
                     end
-                    units = high ? {1'b0, k} + 5'd2 : {1'b0, k} - 5'd1;
 
-                    // Sum the high packets twice, as a cascade of two integrators
-                    sum2 <= sum2 + {6'd0, sum1};
-                    sum1 <= sum1 + {6'd0, high};
+                    // Sum the feedback twice, as a cascade of two integrators
+                    sum1 <= sum1 + {6'd0, units};
+                    sum2 <= sum2 + {5'd0, sum1} + {11'd0, units};
                 end
 
                 packet <= next;

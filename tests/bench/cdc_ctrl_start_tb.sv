@@ -9,7 +9,7 @@ module cdc_ctrl_start_tb;
     logic clk = 1'b1;
     logic pd = 1'b1;
     logic start = 1'b0;
-    logic comp = 1'b0;
+    logic [2:0] comp;
     logic [15:0] sel;
     logic base_en, exc_en, rst1, rst2;
     logic [13:0] dout;
@@ -19,29 +19,19 @@ module cdc_ctrl_start_tb;
     int ready_count = 0;
     logic [13:0] last_code;
 
-    // Ideal loop in units of Cu: packet in phase 2, strobe at the rising edge, resets in phase 1
-    real input_units = 7.37;
-    real state1 = 0.0, state2 = 0.0, sampled = 0.0;
+    // Ideal loop at 7.37 units above the baseline
+    localparam real Unit = 0.42;
 
     cdc_ctrl dut (.*);
 
+    cdc_loop core (
+        .clk, .pd, .sel, .base_en, .exc_en, .rst1, .rst2,
+        .cx((7.0 + 7.37) * Unit), .cu(Unit), .coff(7.0 * Unit), .threshold(1.5),
+        .offset_low(0.0), .offset_mid(0.0), .offset_high(0.0),
+        .comp
+    );
+
     always #(Period / 2) clk = ~clk;
-
-    always @(posedge clk) begin
-        comp <= (2.0 * state1 + 3.0 * state2) > 0.0;
-        #1;
-        sampled = rst1 ? 0.0 : state1;
-        if (rst1) state1 = 0.0;
-        if (rst2) state2 = 0.0;
-    end
-
-    always @(negedge clk) begin
-        #10;
-        if (!pd) begin
-            state2 = state2 + sampled / 3.0;
-            state1 = state1 + (exc_en && base_en ? input_units - $countones(sel) : 0.0);
-        end
-    end
 
     always @(posedge drdy) begin
         ready_count++;
@@ -88,7 +78,7 @@ module cdc_ctrl_start_tb;
             $display("FAIL reference: %0d DRDY pulses", readies);
             failures++;
         end
-        if (reference < 7547 - 4 || reference > 7547 + 4) begin
+        if (reference < 7547 - 1 || reference > 7547 + 1) begin
             $display("FAIL reference: code %0d, expected about %0d", reference, 7547);
             failures++;
         end
