@@ -1,11 +1,12 @@
 * Control logic in Icarus, with its bridges
 
-.subckt cdc_logic CLK PD START COMP
+.subckt cdc_logic CLK PD START COMPL COMPM COMPH
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + BASE_EN EXC_EN RST1 RST2 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 DRDY
 
-ain [CLK PD START COMP] [dclk dpd dstart dcomp] from_analog
-acosim [dclk dpd dstart dcomp]
+* The comparator vector enters MSB first: COMPH is comp[2]
+ain [CLK PD START COMPH COMPM COMPL] [dclk dpd dstart dcomph dcompm dcompl] from_analog
+acosim [dclk dpd dstart dcomph dcompm dcompl]
 + [ds15 ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
 + dbase dexc drst1 drst2 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 ddrdy] control
 aout [ds15 ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0
