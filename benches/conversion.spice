@@ -17,15 +17,16 @@ vpd pdsrc 0 pwl(0 {dvdd} 60u {dvdd} 60.1u 0)
 rpd pdsrc pd 1k
 vstart start 0 pwl(0 0 210u 0 210.1u {dvdd} 300u {dvdd} 300.1u 0)
 
-xcore vdda 0 vref clk pd exc sns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2 comp
+xcore vdda 0 vref clk pd exc sns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2 coml compm comph
 + cdc_core
 xsensor exc sns cdc_sensor cx={cx}
-xlogic clk pd start comp s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2
+xlogic clk pd start coml compm comph s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 drdy cdc_logic
 
 .tran 1u 4.3m
 .save v(xcore.v1) v(xcore.v2) v(xcore.vmid) v(drdy) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
 + v(d10) v(d11) v(d12) v(d13) i(vdda) i(vref)
++ v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12) v(s13) v(s14) v(s15)
 
 * conversion runs from the falling edge at 250 us, the fine step from 450 us, DRDY at 4250 us
 
@@ -35,6 +36,23 @@ run
 meas tran t_drdy when v(drdy)=0.8 rise=1
 meas tran i_vdda avg i(vdda) from=250u to=4250u
 meas tran i_vref avg i(vref) from=250u to=4250u
+* units of the first fine packet, D = k
+meas tran sel0 find v(s0) at=460u
+meas tran sel1 find v(s1) at=460u
+meas tran sel2 find v(s2) at=460u
+meas tran sel3 find v(s3) at=460u
+meas tran sel4 find v(s4) at=460u
+meas tran sel5 find v(s5) at=460u
+meas tran sel6 find v(s6) at=460u
+meas tran sel7 find v(s7) at=460u
+meas tran sel8 find v(s8) at=460u
+meas tran sel9 find v(s9) at=460u
+meas tran sel10 find v(s10) at=460u
+meas tran sel11 find v(s11) at=460u
+meas tran sel12 find v(s12) at=460u
+meas tran sel13 find v(s13) at=460u
+meas tran sel14 find v(s14) at=460u
+meas tran sel15 find v(s15) at=460u
 meas tran bit0 find v(d0) at=4280u
 meas tran bit1 find v(d1) at=4280u
 meas tran bit2 find v(d2) at=4280u

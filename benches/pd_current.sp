@@ -12,10 +12,10 @@ rclk clksrc clk 1k
 vpd pd 0 {dvdd}
 vstart start 0 0
 
-xcore vdda 0 vref clk pd exc sns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2 comp
+xcore vdda 0 vref clk pd exc sns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2 coml compm comph
 + cdc_core
 xsensor exc sns cdc_sensor cx=6p
-xlogic clk pd start comp s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2
+xlogic clk pd start coml compm comph s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 drdy cdc_logic
 
 * each leaf alone in its power-down state, on its own supply
@@ -47,7 +47,7 @@ ctg2 tg_b2 0 0.1p
 .tran 1u 500u
 .save i(vdda) i(vref) i(vbias) i(vota) i(vcomp) i(vph) i(vpdrv) i(vpref) i(vtg)
 
-* mean over the last 100 us; leaves scaled by their count in the core
+* mean over the last 100 us; leaves scaled by their count in the core, drivers in parallel counted each
 .meas tran core_vdda avg i(vdda) from=400u to=500u
 .meas tran core_vref avg i(vref) from=400u to=500u
 .meas tran leaf_bias avg i(vbias) from=400u to=500u
@@ -60,9 +60,9 @@ ctg2 tg_b2 0 0.1p
 .meas tran pd_current_na param='-(core_vdda + core_vref) * 1e9'
 .meas tran bias_na param='-leaf_bias * 1e9'
 .meas tran otas_na param='-2 * leaf_ota * 1e9'
-.meas tran comparator_na param='-leaf_comp * 1e9'
+.meas tran comparators_na param='-3 * leaf_comp * 1e9'
 .meas tran phases_na param='-leaf_phases * 1e9'
-.meas tran drivers_na param='-18 * (leaf_driver + leaf_driver_ref) * 1e9'
-.meas tran switches_na param='-6 * leaf_tgate * 1e9'
+.meas tran drivers_na param='-41 * (leaf_driver + leaf_driver_ref) * 1e9'
+.meas tran switches_na param='-8 * leaf_tgate * 1e9'
 .meas tran reference_na param='-core_vref * 1e9'
 .end

@@ -1,4 +1,4 @@
-phase generator timing
+phase generator timing, with the strobe driver on its load
 vdd vdda 0 {vdd}
 rclk clkin clk 1k
 vclk clkin 0 pulse(0 {vdd} 10u 20n 20n 25u 50u)
@@ -11,14 +11,28 @@ c2 phi2e 0 20f
 c3 phi2 0 100f
 c4 phi1p 0 5f
 c5 strobe 0 30f
+
+* strobe driver on its real load: three comparator tails and the two threshold plates
+xsd vdda 0 strobe plateh platel strobed cdc_strobe_driver
+* 10 mV apart, so no latch is left at its balance point
+vin in 0 0.7
+vip ip 0 0.71
+xcl vdda 0 ip in ip in strobed coml cdc_comparator
+xcm vdda 0 ip in ip in strobed compm cdc_comparator
+xch vdda 0 ip in ip in strobed comph cdc_comparator
+xkh refh plateh sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xkl refl platel sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+crefh refh 0 0.2p
+crefl refl 0 0.2p
+cwsd strobed 0 50f
 c6 r1 0 10f
 .tran 10n 120u
 * one whole cycle from the clock rise at 60 us
-.meas tran s2_open_to_strobe trig v(phi2e) val={vdd/2} td=55u fall=1 targ v(strobe) val={vdd/2} td=55u rise=1
+.meas tran s2_open_to_strobe trig v(phi2e) val={vdd/2} td=55u fall=1 targ v(strobed) val={vdd/2} td=55u rise=1
 .meas tran s2_open_to_strobe_ns param='s2_open_to_strobe*1e9'
-.meas tran strobe_to_s1 trig v(strobe) val={vdd/2} td=55u rise=1 targ v(phi1) val={vdd/2} td=55u rise=1
+.meas tran strobe_to_s1 trig v(strobed) val={vdd/2} td=55u rise=1 targ v(phi1) val={vdd/2} td=55u rise=1
 .meas tran strobe_to_s1_ns param='strobe_to_s1*1e9'
-.meas tran strobe_end_to_s2 trig v(strobe) val={vdd/2} td=80u fall=1 targ v(phi2e) val={vdd/2} td=80u rise=1
+.meas tran strobe_end_to_s2 trig v(strobed) val={vdd/2} td=80u fall=1 targ v(phi2e) val={vdd/2} td=80u rise=1
 .meas tran strobe_end_to_s2_ns param='strobe_end_to_s2*1e9'
 .meas tran gap_21 trig v(phi2e) val={vdd/2} td=55u fall=1 targ v(phi1) val={vdd/2} td=55u rise=1
 .meas tran gap_21_ns param='gap_21*1e9'
@@ -26,7 +40,7 @@ c6 r1 0 10f
 .meas tran plate_after_s1_ns param='plate_after_s1*1e9'
 .meas tran exc_after_s1 trig v(phi1) val={vdd/2} td=55u rise=1 targ v(phi1p) val={vdd/2} td=55u rise=1
 .meas tran exc_after_s1_ns param='exc_after_s1*1e9'
-.meas tran reset_after_strobe trig v(strobe) val={vdd/2} td=55u rise=1 targ v(r1) val={vdd/2} td=55u rise=1
+.meas tran reset_after_strobe trig v(strobed) val={vdd/2} td=55u rise=1 targ v(r1) val={vdd/2} td=55u rise=1
 .meas tran reset_after_strobe_ns param='reset_after_strobe*1e9'
 .meas tran gap_12 trig v(phi1) val={vdd/2} td=80u fall=1 targ v(phi2e) val={vdd/2} td=80u rise=1
 .meas tran gap_12_ns param='gap_12*1e9'
@@ -34,6 +48,13 @@ c6 r1 0 10f
 .meas tran plate_after_s2_ns param='plate_after_s2*1e9'
 .meas tran exc_after_s2 trig v(phi2e) val={vdd/2} td=80u rise=1 targ v(phi1p) val={vdd/2} td=80u fall=1
 .meas tran exc_after_s2_ns param='exc_after_s2*1e9'
+* threshold plates: after the copies are released, settled before the comparators decide
+.meas tran s2_open_to_plate trig v(phi2e) val={vdd/2} td=55u fall=1 targ v(plateh) val={0.1*vdd} td=55u rise=1
+.meas tran s2_open_to_plate_ns param='s2_open_to_plate*1e9'
+.meas tran plate_settled trig v(plateh) val={0.95*vdd} td=55u rise=1 targ v(strobed) val={0.1*vdd} td=55u rise=1
+.meas tran plate_settled_ns param='plate_settled*1e9'
+.meas tran plate_low_settled trig v(platel) val={0.05*vdd} td=55u fall=1 targ v(strobed) val={0.1*vdd} td=55u rise=1
+.meas tran plate_low_settled_ns param='plate_low_settled*1e9'
 .meas tran charge integ i(vdd) from=60u to=110u
 .meas tran charge_pc param='-charge*1e12'
 .end

@@ -17,10 +17,10 @@ vpd pdsrc 0 pwl(0 {dvdd} 60u {dvdd} 60.1u 0 4600u 0 4600.1u {dvdd} 5000u {dvdd} 
 rpd pdsrc pd 1k
 vstart start 0 pwl(0 0 510u 0 510.1u {dvdd} 600u {dvdd} 600.1u 0 5100u 0 5100.1u {dvdd} 5200u {dvdd} 5200.1u 0)
 
-xcore vdda 0 vref clk pd exc sns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2 comp
+xcore vdda 0 vref clk pd exc sns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2 coml compm comph
 + cdc_core
 xsensor exc sns cdc_sensor cx=6p
-xlogic clk pd start comp s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2
+xlogic clk pd start coml compm comph s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 drdy cdc_logic
 
 .tran 1u 9.2m

@@ -57,6 +57,15 @@ def code_of(values, threshold):
     return code
 
 
+def band_of(values, threshold):
+    """Coarse result k: the units selected for the first fine packet, read from the SEL voltages."""
+    levels = require(values, *(f"sel{index}" for index in range(16)))
+    for index, volts in enumerate(levels):
+        if abs(volts - threshold) < 0.25 * threshold:
+            raise MeasureError(f"SEL{index} sits at {volts:.3f} V in the first fine packet, neither 0 nor 1")
+    return sum(volts > threshold for volts in levels)
+
+
 def capacitance(code, unit, baseline):
     """Capacitance that a code stands for, from the bank's own unit and baseline."""
     return baseline + code * unit / CODES_PER_UNIT

@@ -1,38 +1,38 @@
 #!/usr/bin/env python3
-"""Conversions at 4.5, 6.0, 7.5 and 7.69 pF"""
+"""Conversions at 4.5, 6.0 and 7.5 pF, or at 7.69 pF after large resets"""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cdc_measure as measure  # noqa: E402
 import cdc_run  # noqa: E402
 
-SENSORS = {"4p5": 4.5e-12, "6p0": 6.0e-12, "7p5": 7.5e-12, "7p69": 7.69e-12}
+# The line runs through the outer two; 7.69 pF only checks the coarse step after a large reset
+SETS = {
+    "line": {"4p5": 4.5e-12, "6p0": 6.0e-12, "7p5": 7.5e-12},
+    "reset": {"7p69": 7.69e-12},
+}
 
-# The line runs through the outer two, and 7.69 pF only checks the coarse step after a large reset
-LINE = ("4p5", "6p0", "7p5")
 
-
-def main():
+def main(which):
     vdd, vref, dvdd, base = cdc_run.corner()
+    sensors = SETS[which]
 
-    # Run the conversions side by side, one ngspice thread each
-    with ThreadPoolExecutor(max_workers=len(SENSORS)) as pool:
-        jobs = {name: pool.submit(cdc_run.simulate, base / f"cx{name}", "conversion.spice", {"cx": repr(cx)})
-                for name, cx in SENSORS.items()}
-        logs = {name: job.result() for name, job in jobs.items()}
+    # Run the conversions one after another, so a run never holds more than one ngspice process
+    logs = {}
+    for name, cx in sensors.items():
+        logs[name] = cdc_run.simulate(base / f"cx{name}", "conversion.spice", {"cx": repr(cx)})
 
     points, powers, swings1, swings2 = [], [], [], []
     for name, values in logs.items():
         code = measure.code_of(values, dvdd / 2)
         unit, baseline = measure.require(values, "cu_f", "coff_f")
         reading = measure.capacitance(code, unit, baseline)
-        if name in LINE:
-            points.append((SENSORS[name], reading))
+        points.append((sensors[name], reading))
         print(f"code_{name} = {code}")
-        print(f"error_{name}_ff = {(reading - SENSORS[name]) * 1e15:.4f}")
+        print(f"band_{name} = {measure.band_of(values, dvdd / 2)}")
+        print(f"error_{name}_ff = {(reading - sensors[name]) * 1e15:.4f}")
 
         supply, reference = measure.require(values, "i_vdda", "i_vref")
         powers.append(measure.power(supply, vdd, reference, vref))
@@ -42,15 +42,18 @@ def main():
             print(f"cu_ff = {unit * 1e15:.4f}")
             print(f"coff_ff = {baseline * 1e15:.4f}")
 
-    print(f"nonlinearity_ff = {measure.nonlinearity(points) * 1e15:.4f}")
-    print(f"power_uw = {max(powers) * 1e6:.4f}")
-    print(f"v1_swing_v = {max(swings1):.4f}")
-    print(f"v2_swing_v = {max(swings2):.4f}")
+    if which == "line":
+        print(f"nonlinearity_ff = {measure.nonlinearity(points) * 1e15:.4f}")
+        print(f"power_uw = {max(powers) * 1e6:.4f}")
+        print(f"v1_swing_v = {max(swings1):.4f}")
+        print(f"v2_swing_v = {max(swings2):.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if len(sys.argv) != 2 or sys.argv[1] not in SETS:
+            raise measure.MeasureError(f"usage: convert.py {{{'|'.join(SETS)}}}")
+        main(sys.argv[1])
     except measure.MeasureError as error:
         print(f"convert: {error}", file=sys.stderr)
         sys.exit(1)

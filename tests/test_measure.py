@@ -120,3 +120,31 @@ def test_power_counts_both_sources_with_sign():
 def test_swing_takes_the_larger_side_in_both_orders():
     assert measure.swing(0.3, -0.1) == pytest.approx(0.3)
     assert measure.swing(0.1, -0.3) == pytest.approx(0.3)
+
+
+def sel_values(units, high=1.8):
+    return {f"sel{index}": high * (index in units) for index in range(16)}
+
+
+def test_band_counts_the_selected_units():
+    assert measure.band_of(sel_values({3, 4, 5, 6, 7, 8, 9}), 0.9) == 7
+    assert measure.band_of(sel_values(set(range(16))), 0.9) == 16
+    assert measure.band_of(sel_values(set()), 0.9) == 0
+
+
+def test_band_counts_a_wrapped_run():
+    assert measure.band_of(sel_values({14, 15, 0, 1}), 0.9) == 4
+
+
+def test_band_refuses_a_level_between_rails():
+    values = sel_values({1, 2})
+    values["sel9"] = 0.85
+    with pytest.raises(measure.MeasureError, match="SEL9"):
+        measure.band_of(values, 0.9)
+
+
+def test_band_refuses_a_missing_line():
+    values = sel_values({1, 2})
+    del values["sel15"]
+    with pytest.raises(measure.MeasureError, match="sel15"):
+        measure.band_of(values, 0.9)

@@ -14,6 +14,7 @@ PORTS = {
     "cdc_phases": "VDDA VSSA CLK PD RST1 RST2 PHI1 PHI2E PHI2 PHI1P STROBE R1 R1B R2 R2B",
     "cdc_plate_driver": "VREF VDDA VSSA SEL PHASE PLATE",
     "cdc_tgate": "VDDA VSSA A B EN",
+    "cdc_strobe_driver": "VDDA VSSA STROBE PLATEH PLATEL STROBED",
     "cdc_capbank": "TOP " + " ".join(f"B{index}" for index in range(16)) + " BOFF VSSA",
 }
 
