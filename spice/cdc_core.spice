@@ -15,8 +15,8 @@ xfront VREF VDDA VSSA EXC SNS VG1 PHI1 PHI2E PHI2 PHI1P
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 BASE_EN EXC_EN
 + cdc_frontend
 
-xint1 VDDA VSSA VG1 V1 VMID IB1 PD R1 R1B cdc_int1
-xint2 VDDA VSSA V1 V2 VMID IB2 PD PHI1 PHI2E R2 R2B cdc_int2
+xint1 VDDA VSSA VG1 V1 VMID IB1 PD R1 R1B AMP1 AMP1 cdc_int1
+xint2 VDDA VSSA V1 V2 VMID IB2 PD PHI1 PHI2E R2 R2B AMP2 AMP2 cdc_int2
 
 * weights 2 : 3 on v1 and v2 against VMID
 * The comparator reads VMID from two sampled copies, released with S2 before the strobe. Each copy

@@ -1,6 +1,6 @@
 * Second integrator, delaying
 
-.subckt cdc_int2 VDDA VSSA IN OUT VMID IBIAS PD PHI1 PHI2E R RB
+.subckt cdc_int2 VDDA VSSA IN OUT VMID IBIAS PD PHI1 PHI2E R RB AMP SWIN
 
 * sample IN against VSSA in phase 1, transfer from VMID in phase 2
 xs1 VDDA VSSA IN LEFT PHI1 cdc_tgate
@@ -10,11 +10,11 @@ xs4 VDDA VSSA RIGHT VG PHI2E cdc_tgate
 xcs RIGHT LEFT sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 
 * amplifier and 6 pF integration capacitor, so Cs2 / Cint2 = 1/3
-xota VDDA VSSA VSSA VG OTAOUT IBIAS PD cdc_ota
+xota VDDA VSSA VSSA VG AMP IBIAS PD cdc_ota
 xcint VG OUT sky130_fd_pr__cap_mim_m3_1 W=54.62 L=54.62 MF=1 m=1
 
-* series switch and reset
-xser VDDA VSSA OTAOUT OUT RB cdc_tgate
+* series switch and reset, AMP and SWIN joined outside
+xser VDDA VSSA SWIN OUT RB cdc_tgate
 xrin VDDA VSSA VG VSSA R cdc_tgate
 xrout VDDA VSSA OUT VMID R cdc_tgate
 
