@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/cdc.toml
 
-.PHONY: all netlist rtl convert check test clean
+.PHONY: all netlist rtl convert crossed check test clean
 
 all: netlist rtl
 
@@ -26,6 +26,10 @@ build/rtl/cdc_ctrl.vvp: rtl/cdc_ctrl.sv
 # One conversion at each of 4.5, 6.0 and 7.5 pF at the typical corner
 convert: all
 	signoff sim $(CONFIG) convert --corner tt --samples 0
+
+# Short benches at the crossed corners, outside CI, into build/crossed/table.md
+crossed: all
+	python3 scripts/crossed.py
 
 check:
 	python3 -m pytest -q tests
