@@ -32,7 +32,12 @@ def parse(bench, corner, text):
         line = line.strip()
         if line.startswith(f"{bench} {corner}:"):
             figures = {}
-            for item in line.split(":", 1)[1].split(","):
+            printed = line.split(":", 1)[1]
+
+            # signoff prints a failed run's error where the figures go
+            if "=" not in printed:
+                raise ValueError(f"{bench} at {corner}:{printed}")
+            for item in printed.split(","):
                 name, _, value = item.strip().partition("=")
                 if not value:
                     raise ValueError(f"{bench} at {corner}: garbled figure {item!r}")

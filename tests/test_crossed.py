@@ -49,6 +49,7 @@ def test_parse_reads_an_unmeasured_row():
 
 @pytest.mark.parametrize("text", [
     "",
+    "stability ss_hv_cold: ngspice: Error: time reversal in Icarus Shim VPI!\n",
     LOG.replace("stability ss_hv_cold:", "stability tt:"),
     LOG.replace("pm_int2_deg=52.5", "pm_int2_deg"),
     LOG.replace("(at least 55) at ss_hv_cold", "at ss_hv_cold"),
