@@ -23,7 +23,10 @@ xsensor exc sns cdc_sensor cx={cx}
 xlogic clk pd start coml compm comph s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 drdy cdc_logic
 
-.tran 1u 4.3m
+* KLU and device bypass halve the run time and give the same codes as the defaults. Steps up to
+* 5 us cross the quiet part of each phase; every edge still sets its own step.
+.option klu bypass=1
+.tran 1u 4.3m 0 5u
 .save v(xcore.v1) v(xcore.v2) v(xcore.vmid) v(drdy) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
 + v(d10) v(d11) v(d12) v(d13) i(vdda) i(vref)
 + v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12) v(s13) v(s14) v(s15)

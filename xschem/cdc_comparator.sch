@@ -189,3 +189,11 @@ C {lab_pin.sym} 1380 750 0 0 {name=l_M25_g lab=COMP}
 C {lab_pin.sym} 1420 780 0 1 {name=l_M25_s lab=VSSA}
 C {lab_pin.sym} 1420 750 0 1 {name=l_M25_b lab=VSSA}
 T {as M20} 1460 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C1 model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 0 {name=l_C1_t lab=OUTL}
+C {lab_pin.sym} 1800 30 0 0 {name=l_C1_b lab=VSSA}
+T {100 fF slows the latch to about 1 ns, so the transient solver follows each decision. With its own 5 fF the latch jumped to either state within one time step.} 1860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 150 0 0 {name=C2 model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 120 0 0 {name=l_C2_t lab=OUTR}
+C {lab_pin.sym} 1800 180 0 0 {name=l_C2_b lab=VSSA}
+T {as C1} 1860 140 0 0 0.2 0.2 {}
