@@ -5,9 +5,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/cdc.toml
 
-.PHONY: all netlist rtl convert check test clean
+.PHONY: all netlist rtl layout convert check test clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -17,6 +17,13 @@ rtl: build/rtl/cdc_ctrl.vvp
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) $(notdir $<) > /dev/null
+	@test -s $@
+
+layout: build/layout/cdc_capbank.gds
+
+build/layout/cdc_capbank.gds: layout/cdc_capbank.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(dir $@)magic.log 2>&1 < /dev/null
 	@test -s $@
 
 build/rtl/cdc_ctrl.vvp: rtl/cdc_ctrl.sv
