@@ -55,9 +55,5 @@ meas tran v1_high max v1_about_mid from=450u to=4250u
 meas tran v1_low min v1_about_mid from=450u to=4250u
 meas tran v2_high max v2_about_mid from=450u to=4250u
 meas tran v2_low min v2_about_mid from=450u to=4250u
-let unit_sum = @c.xcore.xfront.xbank.xcu0.c1[capacitance] + @c.xcore.xfront.xbank.xcu1.c1[capacitance] + @c.xcore.xfront.xbank.xcu2.c1[capacitance] + @c.xcore.xfront.xbank.xcu3.c1[capacitance] + @c.xcore.xfront.xbank.xcu4.c1[capacitance] + @c.xcore.xfront.xbank.xcu5.c1[capacitance] + @c.xcore.xfront.xbank.xcu6.c1[capacitance] + @c.xcore.xfront.xbank.xcu7.c1[capacitance] + @c.xcore.xfront.xbank.xcu8.c1[capacitance] + @c.xcore.xfront.xbank.xcu9.c1[capacitance] + @c.xcore.xfront.xbank.xcu10.c1[capacitance] + @c.xcore.xfront.xbank.xcu11.c1[capacitance] + @c.xcore.xfront.xbank.xcu12.c1[capacitance] + @c.xcore.xfront.xbank.xcu13.c1[capacitance] + @c.xcore.xfront.xbank.xcu14.c1[capacitance] + @c.xcore.xfront.xbank.xcu15.c1[capacitance]
-let base_sum = @c.xcore.xfront.xbank.xcb0.c1[capacitance] + @c.xcore.xfront.xbank.xcb1.c1[capacitance] + @c.xcore.xfront.xbank.xcb2.c1[capacitance] + @c.xcore.xfront.xbank.xcb3.c1[capacitance] + @c.xcore.xfront.xbank.xcb4.c1[capacitance] + @c.xcore.xfront.xbank.xcb5.c1[capacitance] + @c.xcore.xfront.xbank.xcb6.c1[capacitance]
-let cu_f = unit_sum / 16
-let coff_f = base_sum
-print cu_f coff_f
+* bank unit and baseline from the netlist
 .endc

@@ -60,6 +60,5 @@ meas tran ref12 find v(d12) at=4580u
 meas tran wake12 find v(d12) at=9180u
 meas tran ref13 find v(d13) at=4580u
 meas tran wake13 find v(d13) at=9180u
-let cu_f = @c.xcore.xfront.xbank.xcu0.c1[capacitance]
-print cu_f
+* bank unit and baseline from the netlist
 .endc

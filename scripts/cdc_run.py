@@ -4,6 +4,7 @@ import os
 import subprocess
 from pathlib import Path
 
+import cdc_bank as bank
 import cdc_measure as measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +25,11 @@ def write_deck(folder, body, parameters):
     text = text.replace(".include ../spice/", f".include {ROOT}/spice/")
     text = text.replace(".include sensor.spice", f".include {ROOT}/benches/sensor.spice")
     text = text.replace(".include logic.spice", f".include {folder}/logic.spice")
+
+    # Read the bank's unit and baseline from the netlist that runs, extracted or not
+    if bank.MARKER in text:
+        text = bank.insert(text, Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+
     deck = folder / "run.sp"
     deck.write_text(
         f"{body} with {' '.join(f'{name}={value}' for name, value in parameters.items())}\n"

@@ -37,7 +37,5 @@ xs2 VDDA VSSA SNS VG PHI2E cdc_tgate
 * estimated wire loads
 cwsns SNS VSSA 0.5p
 cwexc EXC VSSA 0.2p
-cwbank B0 VSSA 20f
-cwoff BOFF VSSA 50f
 
 .ends cdc_frontend
