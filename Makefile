@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/cdc.toml
 
-.PHONY: all netlist rtl layout convert check test clean
+.PHONY: all netlist rtl layout picture convert check test clean
 
 all: netlist rtl layout
 
@@ -25,6 +25,10 @@ build/layout/cdc_capbank.gds: layout/cdc_capbank.tcl
 	@mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(dir $@)magic.log 2>&1 < /dev/null
 	@test -s $@
+
+# The committed picture of the bank
+picture: build/layout/cdc_capbank.gds
+	klayout -zz -r layout/cdc_capbank_png.py
 
 build/rtl/cdc_ctrl.vvp: rtl/cdc_ctrl.sv
 	@mkdir -p $(dir $@)

@@ -101,3 +101,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 300 0 0 {name=CS0 model=cap_mim_m3_1 W=14
 C {lab_pin.sym} 1040 270 0 0 {name=lts lab=TOP}
 C {lab_pin.sym} 1040 330 0 0 {name=lbs lab=VSSA}
 T {spare unit, bottom plate on VSSA} 1040 360 0 0 0.2 0.2 {}
+T {The layout rings the 24 positions with 24 dummies, both plates on VSSA; LVS drops shorted devices, so they are not drawn here} 200 420 0 0 0.2 0.2 {}
