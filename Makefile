@@ -46,6 +46,7 @@ check:
 	python3 -m pytest -q tests
 
 test: all check
+	signoff run signoff/cdc_capbank.toml
 	signoff run $(CONFIG)
 
 clean:

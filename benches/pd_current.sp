@@ -1,7 +1,6 @@
 power-down current of the core and of each leaf
 .include ../spice/cdc_core.spice
 .include sensor.spice
-.include logic.spice
 
 * whole core in power-down, clock running
 vdda vdda 0 {vdd}
@@ -10,13 +9,17 @@ rref vrefsrc vref 100
 vclk clksrc 0 pulse(0 {dvdd} 25u 20n 20n 24.98u 50u)
 rclk clksrc clk 1k
 vpd pd 0 {dvdd}
-vstart start 0 0
 
-xcore vdda 0 vref clk pd exc sns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2 coml compm comph
-+ cdc_core
+* PD holds the control logic in reset, so its outputs are driven at their reset levels here. The
+* logic's co-simulation is left out: a step that ngspice rejects behind the logic's time voids the run.
+vsel sel 0 0
+vbase base 0 0
+vexc excen 0 0
+vrst rst 0 {dvdd}
+
+xcore vdda 0 vref clk pd exc sns sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel base excen rst rst
++ coml compm comph cdc_core
 xsensor exc sns cdc_sensor cx=6p
-xlogic clk pd start coml compm comph s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 drdy cdc_logic
 
 * each leaf alone in its power-down state, on its own supply
 vbias vdd_bias 0 {vdd}
@@ -27,8 +30,11 @@ vota vdd_ota 0 {vdd}
 xota vdd_ota 0 0 ota_vg ota_out ota_ib pd cdc_ota
 cota ota_out ota_vg 8p
 
+* Its strobe never rises here, so start its output latch on one side: at ff_hot the operating point
+* otherwise found the latch's balance point, which draws microamps that no powered-up latch holds.
 vcomp vdd_comp 0 {vdd}
 xcomp vdd_comp 0 0 0 0 0 0 comp_out cdc_comparator
+.ic v(comp_out)=0
 
 vph vdd_ph 0 {vdd}
 xph vdd_ph 0 clk pd vdd_ph vdd_ph ph1 ph2e ph2 ph1p phs phr1 phr1b phr2 phr2b cdc_phases

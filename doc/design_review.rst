@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design by readers who had no part in it. They worked concrete cases
 through it and recomputed its budgets, without simulating a circuit. A second review of the plan
-added three cases (R2-1 to R2-3). The table keeps each finding, its fix and the run that now covers
-it. The runs are those of ``signoff/cdc.toml``, and every figure they give comes from the
-schematic until the capacitor bank is drawn.
+added three cases (R2-1 to R2-3), and a review of the four-level fine step added five more (R3-1 to
+R3-5). The table keeps each finding, its fix and the run that now covers
+it. The runs are those of ``signoff/cdc.toml``. Every figure they give comes from the schematic,
+with the capacitor bank extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,7 @@ schematic until the capacitor bank is drawn.
      - A delaying second integrator with Cs2 = Cint2 and 2 : 1 comparator weights swings past the
        supply.
      - serious
-     - Cs2 / Cint2 = 2 pF / 6 pF and comparator pair widths 8 um : 12 um.
+     - Cs2 / Cint2 = 2 pF / 6 pF and comparator pair widths 4 um : 6 um.
      - ``convert.v1_swing_v`` and ``convert.v2_swing_v`` against the project's rows of 0.35 V
    * - DR-3
      - S1 returned every packet to a weak common-mode node, leaving a residue that depends on the
@@ -64,7 +65,8 @@ schematic until the capacitor bank is drawn.
    * - DR-8
      - The CPU budget left out the seeded runs and the faults.
      - moderate
-     - Each conversion runs as its own ngspice process, one thread each, so the corners and seeds
+     - Each run of a command bench converts its inputs one after another on one ngspice thread, so
+       CI never runs more ngspice processes than signoff hands out cores, and the corners and seeds
        run side by side. The measured time is given in the README.
      - the time of ``.ci/run``
    * - DR-9
@@ -85,14 +87,14 @@ schematic until the capacitor bank is drawn.
      - VMID is buffered by class-AB source followers (about 175 nA). After a 7 pC kick of either
        sign it settles within 5 mV in 7.9 us at tt and 9.9 us at ss_cold, inside the 25 us reset
        window.
-     - ``bias.kick_settle_us``; ``convert.error_7p69_ff`` against the project's row
+     - ``bias.kick_settle_us``; ``large_reset.error_7p69_ff`` against the project's row
    * - R2-2
      - The 1 fF linearity budget leaves out code rounding (0.2 fF), the cap-high corner (x 1.13) and
        the three-point difference, which doubles a peak error.
      - serious
-     - Not fixed in this release. A finer readout of the final residue needs extra comparator
-       levels and core ports. The case is listed as pending, and the nonlinearity row shows
-       where the transistor conversion stands.
+     - The four-level fine step (R3-1, R3-2) reads the final residue more finely, with the budget
+       redone with code rounding and the cap-high unit. The nonlinearity row is met at every corner
+       on transistors (0.48 fF worst, ss_cold).
      - ``convert.nonlinearity_ff``; the ``inl`` row once the model exists
    * - R2-3
      - A single conversion followed by power-down had no defined end and could lose its code.
@@ -102,21 +104,72 @@ schematic until the capacitor bank is drawn.
      - ``tests/bench/cdc_ctrl_start_tb.sv`` (START falling in cycles 1, 2, 40, 78 and 79); the
        convert bench drops START 50 us into its conversion
 
+   * - R3-1
+     - With two levels in the fine step, the control logic in an ideal loop errs by 0.77 fF at the
+       cap-high unit, its INL against the end-point line is 1.19 fF at tt, and its three-point figure
+       is 0.72 fF, before any analog error.
+     - serious
+     - A four-level fine quantizer: three comparators, ``D = k - 1 + L``, and the estimate from the
+       cascade-of-integrators sum and the last two levels.
+     - ``tests/test_ideal_loop.py`` at the unit of each corner; ``convert.nonlinearity_ff``; the
+       ``inl`` row once the model exists
+   * - R3-2
+     - The INL budget left 0.6 fF to analog errors, but rounding at both end points and at the worst
+       code adds up to one code step.
+     - serious
+     - INL against the 4.0 and 8.0 pF codes, the estimate from the last two levels with constants
+       fitted on the ideal loop (``scripts/fit_estimate.py``). The ideal loop reaches 0.39 fF at tt,
+       0.53 fF at the cap-high unit and 0.41 fF at the cap-low unit, rounding included, so the
+       0.46 fF that the plan budgets is missed at cap high.
+     - ``tests/test_ideal_loop.py``; the ``inl`` row once the model exists
+   * - R3-3
+     - Three comparators kick v1 and v2 three times as hard, while each copy of VMID was sized for
+       one comparator.
+     - moderate
+     - Every copy is 0.12 pF, a third of what an integrator output shows at the strobe, and every copy
+       is released with S2. In a converter transient at tt the kick on v1 and v2 then stays within
+       2 mV of the kick on their copies (13 and 19 mV apart with 0.2 pF copies).
+     - ``quantizer`` thresholds and offset at every corner and five seeds; the coarse result
+       ``band_*`` printed by ``convert``
+   * - R3-4
+     - Two more comparators make a conversion and CI slower still.
+     - moderate
+     - The conversion decks use KLU, device bypass and steps up to 5 us, and each run of a command
+       bench converts one input at a time. Looser truncation tolerances were tried and gave wrong
+       comparator decisions, so a conversion still takes more than the 2 CPU-minutes planned. The
+       figure stays open in ``signoff/pending``.
+     - the conversion's CPU time and the CI time in the README
+   * - R3-5
+     - At ``k`` = 14 the estimate tops out near 16331 and bottoms near 26, so an input beyond the
+       bank never reads 0 or 16383.
+     - minor
+     - The logic forces 0 or 16383 where ``k`` is 1 or 14 and the last eight strobes all kept ``D``
+       at 0 or 16.
+     - ``tests/test_ideal_loop.py`` reads 2.5 pF and 12 pF as 0 and 16383 at the unit of each corner;
+       the logic bench once it exists
+
 Changes made after the review
 -----------------------------
 
-Five details of the plan changed, and two budgets grew during design. They are listed so that the next review can check
-them against the same cases.
+These details of the plan changed during design, and two budgets grew. They are listed so that the
+next review can check them against the same cases. None of them has been reviewed by a reader who
+had no part in it.
 
-* The comparator is strobed early in phase 1, 7 to 17 ns after S2 opens and 18 to 37 ns before S1
-  closes, and the reset window is the whole of phase 1 after that. Charge on the virtual ground is conserved while the
-  amplifier recovers, so the window does not need to end 8 us before phase 2.
+* The three comparators are strobed by a buffered copy of the phase generator's strobe, about
+  10 ns later (``cdc_strobe_driver``), so they are strobed 20 ns after S2 opens and 14.5 ns before S1
+  closes at tt. The phase generator's strobe moves two 5 fF plates under the outer comparators' v1
+  copies first, which sets the outer thresholds at about 1.6 unit steps of v1. The reset window is
+  the rest of phase 1.
+* Each comparator latch carries 100 fF on each output, which slows it to about 7 ns, so the
+  transient solver follows every decision.
 * The logic has a seventh output, EXC_EN, armed on the rising clock edge, so EXC is still in idle.
 * Every bottom-plate edge has the same time constant (one weak driver per 0.45 pF of plate), so the
   sense node sees little more than the net packet, rather than EXC leading or lagging the plates.
-* The comparator reads VMID through two sampled copies whose capacitance matches v1 and v2, so its
-  kickback is common to both inputs of a pair.
+* Each integrator brings out its amplifier output and its series switch's input as two ports,
+  which the core joins, so the stability bench can break the loop inside the cell.
+* Each current mirror unit of the amplifier is one instance with a multiplier, so a mirror draws
+  one mismatch value rather than one for each unit.
 * The bias block draws about 210 nA at tt against the 80 nA budgeted, because of the VMID buffer
   that R2-1 needs, and the first amplifier about 435 nA against 300 nA, because its output must
-  source a 1.4 pC packet within phase 2 at ss_cold. Active power is 2.6 uW at tt against the
+  source a 1.4 pC packet within phase 2 at ss_cold. Active power is 2.65 uW at tt against the
   4 uW row, and the 2 uW stretch row is missed.

@@ -150,3 +150,128 @@ analog. These are the recorded attempts, each a convert run at tt on the schemat
 The first integrator swings 0.57 V about VMID in the fine step against 0.35 V, and the
 first amplifier's class-A output sources only 150 nA, so positive packets slew for up to 15 us. The
 next lever is a class-AB output stage in the first amplifier.
+
+Outer thresholds picked up the comparator's reset kick
+------------------------------------------------------
+
+The first four-level quantizer sampled the outer comparators' copies of VMID in phase 1 and moved
+them with a plate in phase 2, because phase 1 of the fine step holds no reset. The copies opened
+before the strobe fell, so each comparator's reset kick stayed on its floating copies, about
++40 mV on 0.2 pF, and both outer thresholds moved up together. Sampling later in phase 2 would
+catch the kick that the second integrator's Cs2 gives VMID at the start of phase 2. Every copy is
+now sampled in phase 2 and released with S2, and a strobe driver moves the threshold plates with
+the phase generator's strobe and strobes the comparators about 10 ns later.
+
+Copies of VMID kicked less than the integrator outputs
+------------------------------------------------------
+
+With 0.2 pF copies, a converter transient at tt showed v1 falling 32 mV at the strobe and its
+copy 19 mV, and v2 46 mV against 28 mV. Three comparators kick v1 and v2 together, and each copy
+faces one. The difference moved every threshold by about 80 mV on 2 v1 + 3 v2, and the coarse
+step at 4.5 pF landed a band low. Each copy is now 0.12 pF, and both differences stay within 2 mV.
+The first quantizer bench drove v1 and v2 from sources through 100 kOhm and 0.5 pF, which hid
+this, so the bench now holds both outputs with the real integrators and their bias.
+
+Quantizer bench on the real integrators
+---------------------------------------
+
+A version of the quantizer bench held v1 and v2 with the real integrators and their bias, and swept
+v1 with a current into the first virtual ground. Releasing the resets left v2 29 mV above VMID
+and v1 25 mV, and the weighted sum of a v1 far below VMID and a v2 above it is no longer
+2 v1 + 3 v2 in the comparator, so the middle comparator read 1 at -69 mV. The bench now drives
+v1 and v2 from sources through 100 kOhm and 0.36 pF, with v2 at VMID, and reads the three
+thresholds in 116 strobes. Its middle offset is only as good as that model of the two outputs.
+
+Comparator latch decided within one time step
+---------------------------------------------
+
+In the quantizer bench with 1 MHz strobes the middle comparator read 1 with its input 128 mV
+below the threshold. The latch regenerates in about 0.1 ns, and ngspice stepped 1.6 ns across the
+whole decision, so Newton's iteration could land on either stable state. A sharper strobe alone
+did not help. Each latch output now carries 100 fF of MIM, which slows the regeneration to about
+1 ns, so the solver follows it. The comparators then decide every case of the bench correctly.
+
+Integrator loop could not be probed inside the cell
+---------------------------------------------------
+
+``cdc_int1`` and ``cdc_int2`` tied the amplifier output straight to the series switch, so the
+stability bench rebuilt each integrator from cells and biased it from ideal sources instead of
+testing the cells that the converter uses. Both cells now bring out ``AMP`` and ``SWIN``, which
+``cdc_core`` joins, and the bench breaks each loop between them with the real bias and loads.
+
+Power-down bench voided at two crossed corners
+----------------------------------------------
+
+At sf with 1.62 V and 0 C, and at ss with 1.62 V, 0 C and low passives, ngspice rejected a step
+about 50 us into the power-down bench after the logic's co-simulation had already passed it, and
+the shim's "time reversal" error voids a deck that signoff runs. PD holds the logic in reset for
+the whole bench, so the bench now drives the core's logic inputs at their reset levels and leaves
+the co-simulation out.
+
+Ideal loop misses the INL budget at ss_cold
+-------------------------------------------
+
+With the four-level estimate fitted by least squares at the typical unit, the ideal loop's INL
+over 4 to 8 pF is 0.533 fF at the cap-high unit, against the 0.46 fF that the plan budgets.
+Before rounding it is 0.19 fF. Rounding of the two end-point codes and of the worst code adds up
+to one code step, 0.474 fF at cap high. No fix is made yet. The INL row itself allows 1 fF.
+
+Bank drawing failed Magic's MIM spacing
+---------------------------------------
+
+Each bottom-plate stub first ended 0.8 um from the next column's plate, 1.0 um from that MIM,
+and Magic reported 240 capm.11 errors, which ask 1.34 um between a MIM and unrelated met3. The
+tracks now sit on a 1.1 um pitch from 0.8 um beside the plate, with a 4.6 um stub, which leaves
+1.4 um to the next plate.
+
+Bank rows refused without a supply
+----------------------------------
+
+The bank's own AC deck never used ``{vdd}``, which every corner sets, and signoff refused both
+rows. Each row now gives its reason: the bank has no supply.
+
+Bank cell named after its path
+------------------------------
+
+Magic's ``save build/layout/cdc_capbank.mag`` renamed the cell to the whole path, so the GDS
+held a cell of the wrong name. The script now changes into ``build/layout`` before it saves the
+cell and writes the GDS.
+
+Faster solver settings gave wrong decisions
+-------------------------------------------
+
+A conversion took about 8 CPU-minutes at tt with ngspice's defaults. The logic's bridges make
+ngspice cut the truncation tolerance to 1, and most of the time goes into the 150 ns after each
+clock edge, where the phases, the strobe, the latches and the plates switch. These settings were
+tried on the first 0.45 to 2 ms of a conversion, and each run's decisions were checked against the
+voltages that the comparators saw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - CPU time
+     - Result
+   * - KLU, device bypass, steps up to 5 us
+     - 0.48 of the defaults
+     - same code at 6.0 pF as the defaults (7427, first release), adopted
+   * - as above, truncation tolerance 7 for the bridges
+     - 0.51 of the adopted
+     - code 13391 against 7427 (first release)
+   * - as above, tolerance 3 and charge tolerance 1e-13
+     - 0.53 of the adopted
+     - right for 14 packets at 6.0 pF, then a band of 8 at 4.5 pF
+   * - as above, tolerance 3 and relative tolerance 2e-3
+     - 0.55 of the adopted
+     - all three comparators read 1 with v1 135 mV below VMID
+   * - slower strobe edge, tolerance 3 or 7
+     - 0.42 to 0.46 of the adopted
+     - 12 and 13 decisions wrong by more than 40 mV in 39 cycles
+   * - source and drain resistances left out
+     - 0.93 of the adopted
+     - not adopted, 7 % is not worth a less faithful schematic
+
+Every wrong decision came from a step that crossed the latch's regeneration whole. Only the first
+row keeps the truncation tolerance at 1, and it is the setting that the benches use. One
+conversion therefore still takes more than the 2 CPU-minutes planned, and the time is listed as
+open.

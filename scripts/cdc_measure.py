@@ -90,6 +90,14 @@ def power(current_supply, supply_volts, current_reference, reference_volts):
     return -(current_supply * supply_volts + current_reference * reference_volts)
 
 
+def cpu_minutes(before, after):
+    """CPU minutes that child processes used between two resource.getrusage(RUSAGE_CHILDREN) readings."""
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if seconds < 0:
+        raise MeasureError("the child CPU time went backwards")
+    return seconds / 60
+
+
 def swing(high, low):
     """Largest excursion either side of the restart level."""
     return max(high, -low)

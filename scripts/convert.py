@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Conversions at 4.5, 6.0 and 7.5 pF, or at 7.69 pF after large resets"""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -20,9 +21,11 @@ def main(which):
     sensors = SETS[which]
 
     # Run the conversions one after another, so a run never holds more than one ngspice process
-    logs = {}
+    logs, minutes = {}, {}
     for name, cx in sensors.items():
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         logs[name] = cdc_run.simulate(base / f"cx{name}", "conversion.spice", {"cx": repr(cx)})
+        minutes[name] = measure.cpu_minutes(before, resource.getrusage(resource.RUSAGE_CHILDREN))
 
     points, powers, swings1, swings2 = [], [], [], []
     for name, values in logs.items():
@@ -33,6 +36,7 @@ def main(which):
         print(f"code_{name} = {code}")
         print(f"band_{name} = {measure.band_of(values, dvdd / 2)}")
         print(f"error_{name}_ff = {(reading - sensors[name]) * 1e15:.4f}")
+        print(f"cpu_min_{name} = {minutes[name]:.2f}")
 
         supply, reference = measure.require(values, "i_vdda", "i_vref")
         powers.append(measure.power(supply, vdd, reference, vref))

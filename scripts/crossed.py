@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Short benches at the crossed corners"""
 
+import os
 import re
 import subprocess
 import sys
@@ -9,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "corners/crossed.toml"
-BENCHES = ("ota", "comparator", "bias", "startup", "stability", "phases", "pd_current")
+BENCHES = ("quantizer", "ota", "comparator", "bias", "startup", "stability", "phases", "pd_current")
 OUT = Path("build/crossed")
 
 ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<value>\S+) (?P<unit>\S*) ?\((?P<limit>[^)]*)\) at (?P<corner>\S+)$")
@@ -104,8 +105,8 @@ def main():
     names = corners(CONFIG)
     OUT.mkdir(parents=True, exist_ok=True)
 
-    # Run two benches at a time, each through its corners in turn, so two ngspice processes at most
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Run up to four benches at a time, each through its corners in turn, one ngspice process each
+    with ThreadPoolExecutor(max_workers=min(4, os.cpu_count() or 1)) as pool:
         jobs = {bench: pool.submit(run_bench, bench, names) for bench in BENCHES}
         results = {bench: job.result() for bench, job in jobs.items()}
 

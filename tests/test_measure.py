@@ -148,3 +148,17 @@ def test_band_refuses_a_missing_line():
     del values["sel15"]
     with pytest.raises(measure.MeasureError, match="sel15"):
         measure.band_of(values, 0.9)
+
+
+class Usage:
+    def __init__(self, user, system):
+        self.ru_utime, self.ru_stime = user, system
+
+
+def test_cpu_minutes_adds_user_and_system_time():
+    assert measure.cpu_minutes(Usage(10.0, 2.0), Usage(130.0, 8.0)) == pytest.approx(2.1)
+
+
+def test_cpu_minutes_refuses_a_reading_that_went_backwards():
+    with pytest.raises(measure.MeasureError):
+        measure.cpu_minutes(Usage(130.0, 8.0), Usage(10.0, 2.0))

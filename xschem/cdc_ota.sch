@@ -12,183 +12,27 @@ C {ipin.sym} 0 -910 0 0 {name=p4 lab=INN}
 C {opin.sym} 0 -880 0 0 {name=p5 lab=OUT}
 C {iopin.sym} 0 -850 0 0 {name=p6 lab=IBIAS}
 C {ipin.sym} 0 -820 0 0 {name=p7 lab=PD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -1100 0 0 {name=M0A L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 -1100 0 0 {name=M0A L=8 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -1070 0 1 {name=l1 lab=IBIAS}
 C {lab_pin.sym} 420 -1130 0 1 {name=l2 lab=VDDA}
 C {lab_pin.sym} 380 -1100 0 0 {name=l3 lab=IBIAS}
 C {lab_pin.sym} 420 -1100 0 1 {name=l4 lab=VDDA}
-T {L=8 mirror unit, 15 nA in OTA1, diode of 2 units takes IBIAS} 490 -1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -1000 0 0 {name=M0B L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -970 0 1 {name=l5 lab=IBIAS}
-C {lab_pin.sym} 420 -1030 0 1 {name=l6 lab=VDDA}
-C {lab_pin.sym} 380 -1000 0 0 {name=l7 lab=IBIAS}
-C {lab_pin.sym} 420 -1000 0 1 {name=l8 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=M5A L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {L=8 mirror unit, 15 nA in OTA1, diode of 2 units takes IBIAS. Units are multiples of one W=1 device, so each mirror ratio is its unit count, and one instance with mult simulates 20 units as fast as one} 490 -1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=M5A L=8 W=1 nf=1 mult=7 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -770 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 420 -830 0 1 {name=l10 lab=VDDA}
 C {lab_pin.sym} 380 -800 0 0 {name=l11 lab=IBIAS}
 C {lab_pin.sym} 420 -800 0 1 {name=l12 lab=VDDA}
 T {tail, 7 units: 52.5 nA per input side, for noise} 490 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=M5B L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -670 0 1 {name=l13 lab=TAIL}
-C {lab_pin.sym} 420 -730 0 1 {name=l14 lab=VDDA}
-C {lab_pin.sym} 380 -700 0 0 {name=l15 lab=IBIAS}
-C {lab_pin.sym} 420 -700 0 1 {name=l16 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M5C L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -570 0 1 {name=l17 lab=TAIL}
-C {lab_pin.sym} 420 -630 0 1 {name=l18 lab=VDDA}
-C {lab_pin.sym} 380 -600 0 0 {name=l19 lab=IBIAS}
-C {lab_pin.sym} 420 -600 0 1 {name=l20 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=M5D L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -470 0 1 {name=l21 lab=TAIL}
-C {lab_pin.sym} 420 -530 0 1 {name=l22 lab=VDDA}
-C {lab_pin.sym} 380 -500 0 0 {name=l23 lab=IBIAS}
-C {lab_pin.sym} 420 -500 0 1 {name=l24 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M5E L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -370 0 1 {name=l25 lab=TAIL}
-C {lab_pin.sym} 420 -430 0 1 {name=l26 lab=VDDA}
-C {lab_pin.sym} 380 -400 0 0 {name=l27 lab=IBIAS}
-C {lab_pin.sym} 420 -400 0 1 {name=l28 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M5F L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -270 0 1 {name=l29 lab=TAIL}
-C {lab_pin.sym} 420 -330 0 1 {name=l30 lab=VDDA}
-C {lab_pin.sym} 380 -300 0 0 {name=l31 lab=IBIAS}
-C {lab_pin.sym} 420 -300 0 1 {name=l32 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M5G L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -170 0 1 {name=l33 lab=TAIL}
-C {lab_pin.sym} 420 -230 0 1 {name=l34 lab=VDDA}
-C {lab_pin.sym} 380 -200 0 0 {name=l35 lab=IBIAS}
-C {lab_pin.sym} 420 -200 0 1 {name=l36 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M7A L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M7A L=8 W=1 nf=1 mult=20 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -70 0 1 {name=l37 lab=OUT}
 C {lab_pin.sym} 420 -130 0 1 {name=l38 lab=VDDA}
 C {lab_pin.sym} 380 -100 0 0 {name=l39 lab=IBIAS}
 C {lab_pin.sym} 420 -100 0 1 {name=l40 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=M7K L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 1030 0 1 {name=l1037 lab=OUT}
-C {lab_pin.sym} 420 970 0 1 {name=l1038 lab=VDDA}
-C {lab_pin.sym} 380 1000 0 0 {name=l1039 lab=IBIAS}
-C {lab_pin.sym} 420 1000 0 1 {name=l1040 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1100 0 0 {name=M7L L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 1130 0 1 {name=l1047 lab=OUT}
-C {lab_pin.sym} 420 1070 0 1 {name=l1048 lab=VDDA}
-C {lab_pin.sym} 380 1100 0 0 {name=l1049 lab=IBIAS}
-C {lab_pin.sym} 420 1100 0 1 {name=l1050 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M7M L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 1230 0 1 {name=l1057 lab=OUT}
-C {lab_pin.sym} 420 1170 0 1 {name=l1058 lab=VDDA}
-C {lab_pin.sym} 380 1200 0 0 {name=l1059 lab=IBIAS}
-C {lab_pin.sym} 420 1200 0 1 {name=l1060 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=M7N L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 1330 0 1 {name=l1067 lab=OUT}
-C {lab_pin.sym} 420 1270 0 1 {name=l1068 lab=VDDA}
-C {lab_pin.sym} 380 1300 0 0 {name=l1069 lab=IBIAS}
-C {lab_pin.sym} 420 1300 0 1 {name=l1070 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M7O L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 1430 0 1 {name=l1077 lab=OUT}
-C {lab_pin.sym} 420 1370 0 1 {name=l1078 lab=VDDA}
-C {lab_pin.sym} 380 1400 0 0 {name=l1079 lab=IBIAS}
-C {lab_pin.sym} 420 1400 0 1 {name=l1080 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=M7P L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 1530 0 1 {name=l1087 lab=OUT}
-C {lab_pin.sym} 420 1470 0 1 {name=l1088 lab=VDDA}
-C {lab_pin.sym} 380 1500 0 0 {name=l1089 lab=IBIAS}
-C {lab_pin.sym} 420 1500 0 1 {name=l1090 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M7Q L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 1630 0 1 {name=l1097 lab=OUT}
-C {lab_pin.sym} 420 1570 0 1 {name=l1098 lab=VDDA}
-C {lab_pin.sym} 380 1600 0 0 {name=l1099 lab=IBIAS}
-C {lab_pin.sym} 420 1600 0 1 {name=l1100 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1700 0 0 {name=M7R L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 1730 0 1 {name=l1107 lab=OUT}
-C {lab_pin.sym} 420 1670 0 1 {name=l1108 lab=VDDA}
-C {lab_pin.sym} 380 1700 0 0 {name=l1109 lab=IBIAS}
-C {lab_pin.sym} 420 1700 0 1 {name=l1110 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=M7S L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 1830 0 1 {name=l1117 lab=OUT}
-C {lab_pin.sym} 420 1770 0 1 {name=l1118 lab=VDDA}
-C {lab_pin.sym} 380 1800 0 0 {name=l1119 lab=IBIAS}
-C {lab_pin.sym} 420 1800 0 1 {name=l1120 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1900 0 0 {name=M7T L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 1930 0 1 {name=l1127 lab=OUT}
-C {lab_pin.sym} 420 1870 0 1 {name=l1128 lab=VDDA}
-C {lab_pin.sym} 380 1900 0 0 {name=l1129 lab=IBIAS}
-C {lab_pin.sym} 420 1900 0 1 {name=l1130 lab=VDDA}
 T {second-stage source, 20 units: 300 nA, so the first integrator sources a 1.4 pC packet well within phase 2. Units, not wider devices: at L=8 the kit's W=2 PMOS carries no more subthreshold current than W=1} 490 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M7B L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 30 0 1 {name=l41 lab=OUT}
-C {lab_pin.sym} 420 -30 0 1 {name=l42 lab=VDDA}
-C {lab_pin.sym} 380 0 0 0 {name=l43 lab=IBIAS}
-C {lab_pin.sym} 420 0 0 1 {name=l44 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=M7C L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 130 0 1 {name=l45 lab=OUT}
-C {lab_pin.sym} 420 70 0 1 {name=l46 lab=VDDA}
-C {lab_pin.sym} 380 100 0 0 {name=l47 lab=IBIAS}
-C {lab_pin.sym} 420 100 0 1 {name=l48 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M7D L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 230 0 1 {name=l49 lab=OUT}
-C {lab_pin.sym} 420 170 0 1 {name=l50 lab=VDDA}
-C {lab_pin.sym} 380 200 0 0 {name=l51 lab=IBIAS}
-C {lab_pin.sym} 420 200 0 1 {name=l52 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M7E L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 330 0 1 {name=l53 lab=OUT}
-C {lab_pin.sym} 420 270 0 1 {name=l54 lab=VDDA}
-C {lab_pin.sym} 380 300 0 0 {name=l55 lab=IBIAS}
-C {lab_pin.sym} 420 300 0 1 {name=l56 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M7F L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 430 0 1 {name=l57 lab=OUT}
-C {lab_pin.sym} 420 370 0 1 {name=l58 lab=VDDA}
-C {lab_pin.sym} 380 400 0 0 {name=l59 lab=IBIAS}
-C {lab_pin.sym} 420 400 0 1 {name=l60 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=M7G L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 530 0 1 {name=l61 lab=OUT}
-C {lab_pin.sym} 420 470 0 1 {name=l62 lab=VDDA}
-C {lab_pin.sym} 380 500 0 0 {name=l63 lab=IBIAS}
-C {lab_pin.sym} 420 500 0 1 {name=l64 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=M7H L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 630 0 1 {name=l65 lab=OUT}
-C {lab_pin.sym} 420 570 0 1 {name=l66 lab=VDDA}
-C {lab_pin.sym} 380 600 0 0 {name=l67 lab=IBIAS}
-C {lab_pin.sym} 420 600 0 1 {name=l68 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=M7I L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 730 0 1 {name=l69 lab=OUT}
-C {lab_pin.sym} 420 670 0 1 {name=l70 lab=VDDA}
-C {lab_pin.sym} 380 700 0 0 {name=l71 lab=IBIAS}
-C {lab_pin.sym} 420 700 0 1 {name=l72 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=M7J L=8 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 830 0 1 {name=l73 lab=OUT}
-C {lab_pin.sym} 420 770 0 1 {name=l74 lab=VDDA}
-C {lab_pin.sym} 380 800 0 0 {name=l75 lab=IBIAS}
-C {lab_pin.sym} 420 800 0 1 {name=l76 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -900 0 0 {name=M1 L=2.5 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 -870 0 1 {name=l77 lab=D1}
