@@ -59,7 +59,7 @@ def parse(bench, corner, text):
 
 def run(bench, corner):
     log = OUT / f"{bench}.{corner}.log"
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
                             capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     print(f"{bench} at {corner}: exit {result.returncode}", flush=True)

@@ -40,13 +40,13 @@ makes the same runs and prints every row. Rows held at tt alone are judged there
 | Reading at 6.0 pF, typical (function_typ) | convert | within 30 fF | -6.9 fF at tt | met |
 | Reading at 6.0 pF, every corner (function) | convert | within 60 fF | -6.2 to -8.2 fF | met |
 | Nonlinearity, 6.0 pF against the 4.5 and 7.5 pF line | convert | at most 1 fF | 0.21 fF tt, 0.48 fF ss_cold, 0.19 fF ff_hot | met |
-| Nonlinearity with mismatch, 5 fixed seeds | convert | at most 1 fF | NLMM | NLMMS |
+| Nonlinearity with mismatch, 5 fixed seeds | convert | at most 1 fF | 0.21 fF worst | met |
 | Active power at tt | convert | at most 4 uW (stretch 2 uW) | 2.65 uW | met (stretch not met) |
 | Wake-up, conversion 100 us after enable | wakeup | at most 2 fF | 0 fF at every corner | met |
-| Power-down current at ff_hot | pd_current | at most 20 nA | PDFF nA | met |
-| Phase margin, first integrator | stability | at least 55 deg | PM1 deg worst | met |
-| Phase margin, second integrator | stability | at least 55 deg | PM2 deg worst | met |
-| Bias start-up from zero | startup | at most 50 us | SU us worst | met |
+| Power-down current at ff_hot | pd_current | at most 20 nA | 6.4 nA | met |
+| Phase margin, first integrator | stability | at least 55 deg | 64.8 deg worst (ff_hot) | met |
+| Phase margin, second integrator | stability | at least 55 deg | 83.0 deg worst (ss_cold) | met |
+| Bias start-up from zero | startup | at most 50 us | 10.2 us worst (ss_cold) | met |
 | Noise, INL, model agreement | model | | the model is not built yet | open |
 | Logic bench, reset test, slack, routing | logic, flow | | not built yet | open |
 
@@ -56,16 +56,16 @@ The project's own rows, from the same runs:
 |---|---|---|---|---|
 | First integrator swing about VMID | convert | at most 0.35 V | 0.32 V worst (tt) | met |
 | Second integrator swing about VMID | convert | at most 0.35 V | 0.15 V worst (ss_cold) | met |
-| Reading at 7.69 pF, after large resets | large_reset | within 60 fF | LR fF worst | met |
-| Upper and lower threshold about the middle one | quantizer | 1 to 2 unit steps | QGAP | QGAPS |
-| The same with mismatch, 5 fixed seeds | quantizer | 0.5 to 2.5 unit steps | QGAPM | QGAPMS |
-| Middle comparator offset on 2 v1 + 3 v2 | quantizer | within 20 mV | QOFF | QOFFS |
-| The same with mismatch, 5 fixed seeds | quantizer | within 20 mV | QOFFM | QOFFMS |
-| Phase order: strobe after S2 opens, before S1 closes | phases | at least 2 ns and 5 ns | PH1 | met |
-| Threshold plates after S2 opens, settled before the strobe | phases | at least 2 ns and 1 ns | PH2 | met |
-| Non-overlap and plate timing | phases | at least 5 ns | PH3 | met |
-| VMID settling after a 7 pC reset kick | bias | at most 15 us | KICK us worst | met |
-| Comparator leakage, strobe low | comparator | at most 2 nA | LEAK nA | met |
+| Reading at 7.69 pF, after large resets | large_reset | within 60 fF | -8.7 fF worst (ff_hot) | met |
+| Upper and lower threshold about the middle one | quantizer | 1 to 2 unit steps | 1.21 to 1.89 | met |
+| The same with mismatch, 5 fixed seeds | quantizer | 0.5 to 2.5 unit steps | 0.71 to 1.89 | met |
+| Middle comparator offset on 2 v1 + 3 v2 | quantizer | within 20 mV | -28.3 mV tt, +1.8 mV ss_cold, -46.4 mV ff_hot | not met at tt and ff_hot |
+| The same with mismatch, 5 fixed seeds | quantizer | within 20 mV | -46.4 to -25.3 mV | not met |
+| Phase order: strobe after S2 opens, before S1 closes | phases | at least 2 ns and 5 ns | 14.1 ns and 10.4 ns worst (ff_hot) | met |
+| Threshold plates after S2 opens, settled before the strobe | phases | at least 2 ns and 1 ns | 7.6 ns and 2.2 ns worst (ff_hot) | met |
+| Non-overlap and plate timing | phases | at least 5 ns | 19.7 ns worst (ff_hot) | met |
+| VMID settling after a 7 pC reset kick | bias | at most 15 us | 9.9 us worst (ss_cold) | met |
+| Comparator leakage, strobe low | comparator | at most 2 nA | 0.10 nA worst (ff_hot) | met |
 
 At tt the conversions read codes 3303, 6797 and 10292 for 4.5, 6.0 and 7.5 pF, with coarse bands
 3, 6 and 10. The readings sit 6 to 9 fF low at every corner, which is a gain and offset error that
@@ -84,7 +84,17 @@ at the unit of each locked corner, over 4 to 8 pF in steps of 1/300 pF, rounding
 
 ## Simulation time
 
-CPU
+One conversion (4.3 ms of simulated time) took 4 min 49 s of CPU on one ngspice thread at tt,
+with the machine otherwise nearly idle (an 8-core 2.0 GHz machine), against the 2 minutes planned.
+With eight runs side by side, as in CI, it took 7.3 to 7.6 CPU-minutes (the `cpu_min_*` figures that
+`convert` and `large_reset` print). The decks use KLU, device bypass and steps of up to 5 us.
+Looser truncation tolerances were faster but let a comparator latch decide within one time step,
+which gave wrong decisions (`doc/failures.rst`), so they are not used.
+
+Each run of a command bench converts one input at a time, so CI never runs more ngspice processes
+than `signoff` hands out cores. A `convert` run holds three conversions, about 22 minutes with
+eight runs side by side, which is within signoff's 30-minute time-out here but not within half of
+it, and it would not pass on a machine 2.5 times slower.
 
 Every open item, with its reason, is listed in `signoff/pending`.
 
