@@ -1,4 +1,4 @@
-quantizer thresholds with all three comparators on the integrator outputs
+quantizer thresholds with all three comparators on modelled integrator outputs
 .include ../spice/cdc_quantizer.spice
 vdd vdda 0 {vdd}
 vmid vmid 0 0.7

@@ -30,10 +30,11 @@ extraction. Every other analog block is still a schematic.
 
 ## Results
 
-The rows below come from `signoff sim signoff/cdc.toml BENCH` runs at the three locked corners
-(tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C) and from the five fixed seeds at tt, with
-every block as a schematic and the capacitor bank extracted from its layout. `signoff run` in CI
-makes the same runs and prints every row. Rows held at tt alone are judged there only.
+The rows below come from `signoff run signoff/cdc.toml` in `bash .ci/run` on a clean clone, at the
+three locked corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C) and the five fixed
+seeds at tt, with every block as a schematic and the capacitor bank extracted from its layout. Rows
+held at tt alone are judged there only. The same run ends SIGNOFF OPEN, and
+`signoff run signoff/cdc_capbank.toml` ends SIGNOFF PASS.
 
 | Row | Bench | Limit | Result | Status |
 |---|---|---|---|---|
@@ -54,8 +55,8 @@ The project's own rows, from the same runs:
 
 | Row | Bench | Limit | Result | Status |
 |---|---|---|---|---|
-| First integrator swing about VMID | convert | at most 0.35 V | 0.32 V worst (tt) | met |
-| Second integrator swing about VMID | convert | at most 0.35 V | 0.15 V worst (ss_cold) | met |
+| First integrator swing about VMID | convert | at most 0.35 V | 0.34 V worst (tt) | met |
+| Second integrator swing about VMID | convert | at most 0.35 V | 0.13 V worst (ss_cold) | met |
 | Reading at 7.69 pF, after large resets | large_reset | within 60 fF | -8.7 fF worst (ff_hot) | met |
 | Upper and lower threshold about the middle one | quantizer | 1 to 2 unit steps | 1.21 to 1.89 | met |
 | The same with mismatch, 5 fixed seeds | quantizer | 0.5 to 2.5 unit steps | 0.71 to 1.89 | met |
@@ -86,15 +87,18 @@ at the unit of each locked corner, over 4 to 8 pF in steps of 1/300 pF, rounding
 
 One conversion (4.3 ms of simulated time) took 4 min 49 s of CPU on one ngspice thread at tt,
 with the machine otherwise nearly idle (an 8-core 2.0 GHz machine), against the 2 minutes planned.
-With eight runs side by side, as in CI, it took 7.3 to 7.6 CPU-minutes (the `cpu_min_*` figures that
-`convert` and `large_reset` print). The decks use KLU, device bypass and steps of up to 5 us.
+In CI, with eight runs side by side, each conversion took 5.2 to 6.4 CPU-minutes (the `cpu_min_*`
+figures that `convert` and `large_reset` print). The decks use KLU, device bypass and steps of up
+to 5 us.
 Looser truncation tolerances were faster but let a comparator latch decide within one time step,
 which gave wrong decisions (`doc/failures.rst`), so they are not used.
 
 Each run of a command bench converts one input at a time, so CI never runs more ngspice processes
-than `signoff` hands out cores. A `convert` run holds three conversions, about 22 minutes with
-eight runs side by side, which is within signoff's 30-minute time-out here but not within half of
-it, and it would not pass on a machine 2.5 times slower.
+than `signoff` hands out cores. A `convert` run holds three conversions and took 18 minutes in CI,
+and a `wakeup` run 11 minutes. That is within signoff's 30-minute time-out here but not within half
+of it, and a `convert` run would time out on a machine 2.5 times slower. `bash .ci/run` on a clean
+clone took 29 min 16 s on 8 cores (204 CPU-minutes), of which 1704 s were the rows of
+`signoff run signoff/cdc.toml` and about 30 s the drawn bank's own run.
 
 Every open item, with its reason, is listed in `signoff/pending`.
 
