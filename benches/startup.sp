@@ -39,7 +39,13 @@ while k > 0
   end
   let k = k - 1
 end
+* a bias left in its zero-current state has not settled, however flat its current is
+let ibias1_final_na = ibias1_final * 1e9
+if ibias1_final_na < 10
+  let tlast = 100u
+end
 let settle_us = (tlast - 10u) * 1e6
 echo "settle_us = $&settle_us"
+echo "ibias1_final_na = $&ibias1_final_na"
 .endc
 .end

@@ -19,7 +19,8 @@ vstart start 0 pwl(0 0 510u 0 510.1u {dvdd} 600u {dvdd} 600.1u 0 5100u 0 5100.1u
 
 xcore vdda 0 vref clk pd exc sns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2 coml compm comph
 + cdc_core
-xsensor exc sns cdc_sensor cx=6p
+* 7.69 pF, so the reference conversion also checks the coarse step where each reset dumps about 2.5 pC on VMID
+xsensor exc sns cdc_sensor cx=7.69p
 xlogic clk pd start coml compm comph s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 drdy cdc_logic
 
@@ -28,12 +29,14 @@ xlogic clk pd start coml compm comph s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s
 * edge still sets its own step.
 .option klu bypass=1
 .tran 1u 9.2m 0 5u
-.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(drdy)
+.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(drdy) i(vdda) i(vref)
 
 * both codes, each read after its DRDY
 
 .control
 run
+* supply currents for the datasheet's plot, averaged by the script
+wrdata supply.txt i(vdda) i(vref)
 meas tran t_ready_reference when v(drdy)=0.8 rise=1
 meas tran t_ready_wake when v(drdy)=0.8 rise=2
 meas tran ref0 find v(d0) at=4580u

@@ -275,3 +275,61 @@ Every wrong decision came from a step that crossed the latch's regeneration whol
 row keeps the truncation tolerance at 1, and it is the setting that the benches use. One
 conversion therefore still takes more than the 2 CPU-minutes planned, and the time is listed as
 open.
+
+Looser tolerances still flip the latched comparators
+----------------------------------------------------
+
+The settings of the table above were tried again on the second release's circuit, with 100 fF on
+each latch output, over the first 0.5 to 1.25 ms of a conversion at 6.0 pF and tt. Each run's
+middle-comparator decisions were checked against 2 v1 + 3 v2 just before its strobe, and the
+counts of time points and Newton iterations were compared, because other runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings, on top of KLU, bypass and 5 us steps
+     - Iterations against the adopted
+     - Result
+   * - truncation tolerance 7 for the bridges
+     - 0.50
+     - the latch resolved the second coarse packet right, then rang between time points about
+       30 mV apart and settled on the other state about 100 ns later, so the search took D = 12 with v1
+       135 mV below VMID
+   * - tolerance 7, ringing damped (``xmu`` 0.3)
+     - 0.58
+     - the same wrong decision
+   * - Gear integration, tolerance 7
+     - 0.72
+     - a 132 ns step after the strobe crossed the phase generator's next events, and the latch
+       flipped to the wrong state at the strobe at 1.025 ms
+   * - Gear integration, tolerance 3
+     - 0.93
+     - one lower-comparator decision of the first 21 differs (at 0.45 ms)
+   * - Gear integration, tolerance 1
+     - 1.31
+     - same decisions, slower
+   * - ``itl4`` 6 or 30
+     - 1.00
+     - identical counts, so none of the 28 % rejected time points is a Newton failure
+   * - absolute current tolerance 1e-10 and voltage tolerance 10 uV
+     - 0.93
+     - same decisions over 0.5 ms
+   * - 10 ns edges on the logic's output bridges
+     - 0.99
+     - same decisions over 0.5 ms
+
+A time point costs about four Newton iterations over the core's 397 transistors, and about 340 of
+the 420 time points of each clock cycle fall in the 200 ns after its two edges, where the phase
+generator, the logic's outputs, the strobe and the three latches switch one after another. No
+setting that keeps every decision right saves more than about 7 %, so the adopted settings stay.
+The 7.69 pF reading was moved into the wake-up bench, whose reference conversion starts from the
+same settled state, which saves one conversion at each corner.
+
+Start-up bench passed a bias that never started
+-----------------------------------------------
+
+With the start-up kick transistor's drain on the wrong gate line, the bias stayed in its
+zero-current state and the start-up bench still printed 0.2 us, because it measured settling
+against the run's own final current of 1.4 pA. The bench now counts a final bias current below
+10 nA as never settled, and prints that current for a row of its own (15 to 50 nA). The slip is
+kept as a planted fault (``bias_kick_on_nb``), which the start-up row now catches with 90 us.

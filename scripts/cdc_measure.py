@@ -101,3 +101,52 @@ def cpu_minutes(before, after):
 def swing(high, low):
     """Largest excursion either side of the restart level."""
     return max(high, -low)
+
+
+def read_columns(text, count):
+    """Read an ngspice wrdata file of `count` vectors: a time column and a value column for each."""
+    times, values = [], [[] for _ in range(count)]
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"line {number} of the data is not numeric: {line.strip()}") from None
+        if len(numbers) != 2 * count:
+            raise MeasureError(f"line {number} has {len(numbers)} columns, not {2 * count}")
+        times.append(numbers[0])
+        for index in range(count):
+            values[index].append(numbers[2 * index + 1])
+    if len(times) < 2:
+        raise MeasureError("the data holds fewer than two time points")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("the time column does not rise")
+    return times, values
+
+
+def cycle_means(times, values, period):
+    """Mean of a waveform over each whole period from time zero, by the trapezoid rule."""
+    means = []
+    start = 0.0
+    index = 0
+    while start + period <= times[-1] * (1 + 1e-12):
+        stop = start + period
+        area = 0.0
+        while index + 1 < len(times) and times[index + 1] <= start:
+            index += 1
+        position = index
+        while position + 1 < len(times) and times[position] < stop:
+            left, right = max(times[position], start), min(times[position + 1], stop)
+            if right > left:
+                span = times[position + 1] - times[position]
+                level_left = values[position] + (values[position + 1] - values[position]) * (left - times[position]) / span
+                level_right = values[position] + (values[position + 1] - values[position]) * (right - times[position]) / span
+                area += 0.5 * (level_left + level_right) * (right - left)
+            position += 1
+        means.append((start, area / period))
+        start = stop
+    if not means:
+        raise MeasureError(f"the data spans less than one period of {period:g} s")
+    return means

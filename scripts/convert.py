@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Conversions at 4.5, 6.0 and 7.5 pF, or at 7.69 pF after large resets"""
+"""Conversions at 4.5, 6.0 and 7.5 pF"""
 
 import resource
 import sys
@@ -9,16 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cdc_measure as measure  # noqa: E402
 import cdc_run  # noqa: E402
 
-# The line runs through the outer two; 7.69 pF only checks the coarse step after a large reset
-SETS = {
-    "line": {"4p5": 4.5e-12, "6p0": 6.0e-12, "7p5": 7.5e-12},
-    "reset": {"7p69": 7.69e-12},
-}
+# The line runs through the outer two
+SENSORS = {"4p5": 4.5e-12, "6p0": 6.0e-12, "7p5": 7.5e-12}
 
 
-def main(which):
+def main():
     vdd, vref, dvdd, base = cdc_run.corner()
-    sensors = SETS[which]
+    sensors = SENSORS
 
     # Run the conversions one after another, so a run never holds more than one ngspice process
     logs, minutes = {}, {}
@@ -46,18 +43,15 @@ def main(which):
             print(f"cu_ff = {unit * 1e15:.4f}")
             print(f"coff_ff = {baseline * 1e15:.4f}")
 
-    if which == "line":
-        print(f"nonlinearity_ff = {measure.nonlinearity(points) * 1e15:.4f}")
-        print(f"power_uw = {max(powers) * 1e6:.4f}")
-        print(f"v1_swing_v = {max(swings1):.4f}")
-        print(f"v2_swing_v = {max(swings2):.4f}")
+    print(f"nonlinearity_ff = {measure.nonlinearity(points) * 1e15:.4f}")
+    print(f"power_uw = {max(powers) * 1e6:.4f}")
+    print(f"v1_swing_v = {max(swings1):.4f}")
+    print(f"v2_swing_v = {max(swings2):.4f}")
 
 
 if __name__ == "__main__":
     try:
-        if len(sys.argv) != 2 or sys.argv[1] not in SETS:
-            raise measure.MeasureError(f"usage: convert.py {{{'|'.join(SETS)}}}")
-        main(sys.argv[1])
+        main()
     except measure.MeasureError as error:
         print(f"convert: {error}", file=sys.stderr)
         sys.exit(1)

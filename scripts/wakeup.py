@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake-up error against a conversion from a settled operating point"""
+"""Wake-up error against a conversion from a settled operating point, and that conversion's reading"""
 
 import sys
 from pathlib import Path
@@ -7,6 +7,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cdc_measure as measure  # noqa: E402
 import cdc_run  # noqa: E402
+
+# The deck's sensor and clock period
+SENSOR = 7.69e-12
+PERIOD = 50e-6
 
 
 def main():
@@ -20,9 +24,20 @@ def main():
 
     reference = measure.code_of({f"bit{index}": values[f"ref{index}"] for index in range(measure.BITS) if f"ref{index}" in values}, dvdd / 2)
     wake = measure.code_of({f"bit{index}": values[f"wake{index}"] for index in range(measure.BITS) if f"wake{index}" in values}, dvdd / 2)
-    (unit,) = measure.require(values, "cu_f")
+    unit, baseline = measure.require(values, "cu_f", "coff_f")
     print(f"code_reference = {reference}")
     print(f"code_wake = {wake}")
+    print(f"error_7p69_ff = {(measure.capacitance(reference, unit, baseline) - SENSOR) * 1e15:.4f}")
+
+    # Average the supply currents over each clock cycle for the datasheet
+    times, (supply, reference_current) = measure.read_columns((base / "wakeup" / "supply.txt").read_text(), 2)
+    supply_means = measure.cycle_means(times, supply, PERIOD)
+    reference_means = measure.cycle_means(times, reference_current, PERIOD)
+    with open(base / "supply.csv", "w") as table:
+        table.write("time_us,vdda_na,vref_na\n")
+        for (start, drawn), (_, drawn_reference) in zip(supply_means, reference_means):
+            table.write(f"{start * 1e6:.1f},{-drawn * 1e9:.3f},{-drawn_reference * 1e9:.3f}\n")
+    print(f"wakeup: {len(supply_means)} cycles of supply current in {base / 'supply.csv'}", file=sys.stderr)
     print(f"wake_error_ff = {abs(wake - reference) * unit / measure.CODES_PER_UNIT * 1e15:.4f}")
 
 

@@ -162,3 +162,48 @@ def test_cpu_minutes_adds_user_and_system_time():
 def test_cpu_minutes_refuses_a_reading_that_went_backwards():
     with pytest.raises(measure.MeasureError):
         measure.cpu_minutes(Usage(130.0, 8.0), Usage(10.0, 2.0))
+
+
+def square_wave(periods, high_share, period=50e-6, high=2.0):
+    """Time points of a current that is `high` for the first share of each period and 0 after."""
+    times, levels = [], []
+    for index in range(periods):
+        start = index * period
+        for offset, level in [(0.0, high), (high_share * period - 1e-12, high), (high_share * period, 0.0),
+                              (period - 1e-12, 0.0)]:
+            times.append(start + offset)
+            levels.append(level)
+    times.append(periods * period)
+    levels.append(high)
+    return times, levels
+
+
+def test_cycle_means_of_a_square_wave():
+    times, levels = square_wave(3, 0.3)
+    means = measure.cycle_means(times, levels, 50e-6)
+    assert [start for start, _ in means] == pytest.approx([0.0, 50e-6, 100e-6])
+    assert [mean for _, mean in means] == pytest.approx([0.6, 0.6, 0.6], abs=1e-6)
+
+
+def test_cycle_means_needs_a_whole_period():
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_means([0.0, 10e-6, 20e-6], [1.0, 1.0, 1.0], 50e-6)
+
+
+def test_read_columns_takes_time_and_values():
+    times, (first, second) = measure.read_columns(" 0 1 0 -2\n 1e-6 3 1e-6 -4\n", 2)
+    assert times == [0.0, 1e-6]
+    assert first == [1.0, 3.0]
+    assert second == [-2.0, -4.0]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " 0 1 0 -2\n",
+    " 0 1 0 -2\n 1e-6 3 1e-6\n",
+    " 0 1 0 -2\n 1e-6 nan? 1e-6 -4\n",
+    " 1e-6 1 1e-6 -2\n 0 3 0 -4\n",
+])
+def test_read_columns_refuses_garbled_data(text):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(text, 2)
