@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+"""Behavioural model bench: block runs, then the model in Icarus"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cdc_measure as measure  # noqa: E402
+import cdc_run  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ["benches/model_sweep.sv", "model/cdc_model.sv", "rtl/cdc_ctrl.sv"]
+UNITS = 16
+CODES_PER_UNIT = 1024
+
+# The sensor that the capacitance deck puts on the sense node
+DECK_SENSOR = 6e-12
+
+# y steps by 8 mV a strobe in the threshold deck, so each threshold lies half a step below its reading
+THRESHOLD_STEP = 8e-3
+
+NOISE_INPUT = 6e-12
+NOISE_CONVERSIONS = 300
+NOISE_SEED = 1
+SWEEP_LOW, SWEEP_HIGH = 4e-12, 8e-12
+AGREEMENT_INPUT = 6e-12
+
+# Spectrum points above this sit past the white floor, where the second stage shows
+NOISE_FIT_TOP = 10e3
+
+_CODE = re.compile(r"^code (\d+) (\S+) (\d+)$")
+_COUNT = re.compile(r"^(\d+) conversions$", re.M)
+
+
+def spectrum(values, prefix):
+    """Return the (Hz, V/rtHz) points that a deck printed as PREFIX_noise_hz_K and PREFIX_noise_v_K."""
+    points = []
+    while f"{prefix}_noise_hz_{len(points)}" in values:
+        index = len(points)
+        points.append(tuple(measure.require(values, f"{prefix}_noise_hz_{index}", f"{prefix}_noise_v_{index}")))
+    if len(points) < 3:
+        raise measure.MeasureError(f"{prefix}: {len(points)} noise points, at least 3 needed")
+    return points
+
+
+def fit_noise(points, top=NOISE_FIT_TOP):
+    """Fit white plus 1/f, S(f) = white + flicker / f, to a spectrum in V/rtHz.
+
+    Returns (white in V^2/Hz, flicker in V^2). The fit weighs every point by its own density,
+    so the low points do not swamp the floor.
+    """
+    used = [(f, v * v) for f, v in points if f <= top]
+    if len(used) < 3:
+        raise measure.MeasureError(f"{len(used)} noise points up to {top:g} Hz, at least 3 needed")
+    if any(not (f > 0 and math.isfinite(s) and s > 0) for f, s in used):
+        raise measure.MeasureError("a noise point is not a positive density")
+
+    # Solve the 2 x 2 normal equations of rows [1/S, 1/(f S)] . [white, flicker] = 1
+    a11 = a12 = a22 = b1 = b2 = 0.0
+    for f, s in used:
+        r1, r2 = 1 / s, 1 / (f * s)
+        a11 += r1 * r1
+        a12 += r1 * r2
+        a22 += r2 * r2
+        b1 += r1
+        b2 += r2
+    det = a11 * a22 - a12 * a12
+    white = (b1 * a22 - b2 * a12) / det
+    flicker = (a11 * b2 - a12 * b1) / det
+    if white <= 0 or flicker < 0:
+        raise measure.MeasureError(f"the spectrum is not white plus 1/f (white {white:.3g}, flicker {flicker:.3g})")
+
+    worst = max(abs(white + flicker / f - s) / s for f, s in used)
+    if worst > 0.3:
+        raise measure.MeasureError(f"white plus 1/f misses a noise point by {worst:.0%}")
+    return white, flicker
+
+
+def thresholds(values, vdd, step=THRESHOLD_STEP):
+    """Each comparator's threshold on y, from its first decision of 1 in its window.
+
+    A window must open with a 0 and close with a 1, or the threshold lies outside it.
+    """
+    found = {}
+    for name in ("compl", "compm", "comph"):
+        first, last, read = measure.require(values, f"{name}_first", f"{name}_last", f"{name}_read_v")
+        if not first < vdd / 2 < last:
+            raise measure.MeasureError(f"{name} decided {first:.2f} V and {last:.2f} V across its window, "
+                                       "so its threshold lies outside it")
+        found[name] = read - step / 2
+    if not found["compl"] < found["compm"] < found["comph"]:
+        raise measure.MeasureError("the three thresholds are out of order")
+    return found
+
+
+def capacitances(values, sensor=DECK_SENSOR):
+    """Units, baseline, integrator capacitors and the parasitics of both integrator inputs, in farads."""
+    units = measure.require(values, *(f"unit{index}_f" for index in range(UNITS)))
+    baseline, node, node2, cint1, cs2, cint2 = measure.require(
+        values, "baseline_f", "sns_node_f", "vg2_node_f", "cint1_f", "cs2_f", "cint2_f")
+    found = {"units": units, "baseline": baseline, "cint1": cint1, "cs2": cs2, "cint2": cint2,
+             "sns_parasitic": node - sensor - cint1 - sum(units) - baseline,
+             "int2_parasitic": node2 - cs2 - cint2}
+    for name in ("sns_parasitic", "int2_parasitic"):
+        if found[name] <= 0:
+            raise measure.MeasureError(f"{name} comes out at {found[name]:.3g} F; the node holds less than its parts")
+    return found
+
+
+def sweep_inputs(unit, low=SWEEP_LOW, high=SWEEP_HIGH):
+    """Inputs from low to high, both included, in equal steps of at most 0.01 unit."""
+    steps = math.ceil((high - low) / (0.01 * unit))
+    return [low + (high - low) * index / steps for index in range(steps + 1)]
+
+
+def read_codes(text, count):
+    """Return the codes of a sweep, in order, from its 'code INDEX CX DOUT' lines."""
+    done = _COUNT.findall(text)
+    if not done or int(done[-1]) != count:
+        raise measure.MeasureError(f"the sweep reported {done[-1] if done else 'no'} conversions, expected {count}")
+    codes = []
+    for line in text.splitlines():
+        match = _CODE.match(line.strip())
+        if match:
+            if int(match[1]) != len(codes):
+                raise measure.MeasureError(f"conversion {match[1]} out of order")
+            codes.append(int(match[3]))
+    if len(codes) != count:
+        raise measure.MeasureError(f"{len(codes)} codes printed, expected {count}")
+    return codes
+
+
+def inl(inputs, codes, unit):
+    """Worst distance of a code from the line through the first and last codes, in farads."""
+    if len(inputs) != len(codes) or len(codes) < 3:
+        raise measure.MeasureError("the INL needs at least three inputs, each with its code")
+    low, high = inputs[0], inputs[-1]
+    if not high > low:
+        raise measure.MeasureError("the sweep's inputs do not rise")
+    worst = 0.0
+    for value, code in zip(inputs, codes):
+        line = codes[0] + (codes[-1] - codes[0]) * (value - low) / (high - low)
+        worst = max(worst, abs(code - line))
+    return worst * unit / CODES_PER_UNIT
+
+
+def rms(codes, unit):
+    """Standard deviation of repeated codes, in farads."""
+    if len(codes) < 10:
+        raise measure.MeasureError(f"{len(codes)} repeated conversions, at least 10 needed")
+    mean = sum(codes) / len(codes)
+    return math.sqrt(sum((code - mean) ** 2 for code in codes) / (len(codes) - 1)) * unit / CODES_PER_UNIT
+
+
+def agreement(model_reading, transistor_reading):
+    """Distance between two readings of the same input."""
+    return abs(model_reading - transistor_reading)
+
+
+def plusargs(ota, caps, quantizer, vdd, vref, temp):
+    """The model's run-time parameters from the block runs."""
+    arguments = {f"unit{index}": unit for index, unit in enumerate(caps["units"])}
+    arguments.update(baseline=caps["baseline"], sns_parasitic=caps["sns_parasitic"], cint1=caps["cint1"],
+                     cs2=caps["cs2"], cint2=caps["cint2"], int2_parasitic=caps["int2_parasitic"])
+    for stage in ("ota1", "ota2"):
+        gain_db, ugf, offset = measure.require(ota, f"{stage}_gain_db", f"{stage}_ugf_hz", f"{stage}_offset_v")
+        white, flicker = fit_noise(spectrum(ota, stage))
+        arguments.update({f"{stage}_gain": 10 ** (gain_db / 20), f"{stage}_ugf": ugf, f"{stage}_offset": offset,
+                          f"{stage}_white": white, f"{stage}_flicker": flicker})
+    arguments.update({f"{name}_threshold": value for name, value in quantizer.items()})
+    arguments.update(vmid=measure.require(ota, "vmid_v")[0], vdda=vdd, vref=vref, temp=temp)
+    return arguments
+
+
+def run_model(folder, image, arguments, inputs, noise=False):
+    """Convert a list of inputs in the model and return the codes."""
+    (folder / "inputs.txt").write_text("".join(f"{value!r}\n" for value in inputs))
+    command = ["vvp", "-n", str(image), f"+inputs={folder / 'inputs.txt'}"]
+    command += [f"+{name}={value!r}" for name, value in arguments.items()]
+    if noise:
+        command += ["+noise=1", f"+noise_seed={NOISE_SEED}"]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "sweep.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise measure.MeasureError(f"the model exited with {done.returncode}; see {folder}/sweep.log")
+    return read_codes(done.stdout, len(inputs))
+
+
+def main():
+    vdd, vref, dvdd, base = cdc_run.corner()
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    seeded = os.environ.get("SIGNOFF_SEED", "") != ""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Run the blocks one after another
+    print("model: block runs", flush=True)
+    ota = cdc_run.simulate(base / "ota", "model_ota.sp", {})
+    caps = capacitances(cdc_run.simulate(base / "caps", "model_caps.sp", {}))
+    quantizer = thresholds(cdc_run.simulate(base / "quantizer", "model_quantizer.sp", {}), vdd)
+    arguments = plusargs(ota, caps, quantizer, vdd, vref, temp)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min_blocks = {measure.cpu_minutes(before, after):.2f}")
+
+    unit = sum(caps["units"]) / UNITS
+    baseline = caps["baseline"]
+    print(f"unit_ff = {unit * 1e15:.4f}")
+    print(f"baseline_ff = {baseline * 1e15:.4f}")
+    print(f"sns_node_pf = {(NOISE_INPUT + sum(caps['units']) + baseline + caps['sns_parasitic']) * 1e12:.4f}")
+    for stage in ("ota1", "ota2"):
+        print(f"{stage}_gain_db = {20 * math.log10(arguments[f'{stage}_gain']):.2f}")
+        print(f"{stage}_ugf_khz = {arguments[f'{stage}_ugf'] / 1e3:.2f}")
+        print(f"{stage}_offset_mv = {arguments[f'{stage}_offset'] * 1e3:.4f}")
+        print(f"{stage}_white_nv = {math.sqrt(arguments[f'{stage}_white']) * 1e9:.2f}")
+        print(f"{stage}_flicker_corner_hz = {arguments[f'{stage}_flicker'] / arguments[f'{stage}_white']:.1f}")
+    for name, value in quantizer.items():
+        print(f"{name}_threshold_mv = {value * 1e3:.2f}")
+
+    # Build the model
+    folder = base / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "model.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / name) for name in SOURCES],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise measure.MeasureError(f"iverilog failed: {done.stderr.strip()}")
+
+    # Sweep 4 to 8 pF without noise
+    print("model: sweep", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    inputs = sweep_inputs(unit)
+    codes = run_model(folder, image, arguments, inputs)
+    print(f"sweep_points = {len(inputs)}")
+    print(f"inl_ff = {inl(inputs, codes, unit) * 1e15:.4f}")
+
+    # Repeat 6 pF with seeded noise
+    print("model: noise", flush=True)
+    noisy = run_model(folder, image, arguments, [NOISE_INPUT] * NOISE_CONVERSIONS, noise=True)
+    print(f"noise_ff = {rms(noisy, unit) * 1e15:.4f}")
+
+    model_code = run_model(folder, image, arguments, [AGREEMENT_INPUT])[0]
+    model_reading = measure.capacitance(model_code, unit, baseline)
+    print(f"model_code_6p0 = {model_code}")
+    print(f"model_error_6p0_ff = {(model_reading - AGREEMENT_INPUT) * 1e15:.4f}")
+    print(f"cpu_min_model = {measure.cpu_minutes(before, resource.getrusage(resource.RUSAGE_CHILDREN)):.2f}")
+
+    # Convert 6.0 pF on transistors in the plain runs only
+    if seeded:
+        print("model: seeded run, no transistor conversion")
+        return
+    print("model: transistor conversion", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values = cdc_run.simulate(base / "cx6p0", "conversion.spice", {"cx": repr(AGREEMENT_INPUT)})
+    code = measure.code_of(values, dvdd / 2)
+    transistor_reading = measure.capacitance(code, *measure.require(values, "cu_f", "coff_f"))
+    print(f"transistor_code_6p0 = {code}")
+    print(f"transistor_error_6p0_ff = {(transistor_reading - AGREEMENT_INPUT) * 1e15:.4f}")
+    print(f"agree_ff = {agreement(model_reading, transistor_reading) * 1e15:.4f}")
+    print(f"cpu_min_6p0 = {measure.cpu_minutes(before, resource.getrusage(resource.RUSAGE_CHILDREN)):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,210 @@
+"""Tests of the model bench's measurements"""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import cdc_measure as measure  # noqa: E402
+import model  # noqa: E402
+
+UNIT = 0.44e-12
+
+
+def spectrum_values(prefix, white, flicker, frequencies=(10, 31.6, 100, 316, 1e3, 3.16e3, 1e4)):
+    values = {}
+    for index, f in enumerate(frequencies):
+        values[f"{prefix}_noise_hz_{index}"] = f
+        values[f"{prefix}_noise_v_{index}"] = math.sqrt(white + flicker / f)
+    return values
+
+
+def threshold_values(low=-0.15, middle=-0.03, high=0.12, vdd=1.8):
+    values = {}
+    for name, read in (("compl", low), ("compm", middle), ("comph", high)):
+        values.update({f"{name}_first": 0.0, f"{name}_last": vdd, f"{name}_read_v": read})
+    return values
+
+
+def capacitance_values(units, baseline=3.08e-12, parasitic=2.1e-12, vg2_parasitic=0.1e-12):
+    values = {f"unit{index}_f": unit for index, unit in enumerate(units)}
+    values.update(baseline_f=baseline, cint1_f=8e-12, cs2_f=2e-12, cint2_f=6e-12,
+                  sns_node_f=model.DECK_SENSOR + 8e-12 + sum(units) + baseline + parasitic,
+                  vg2_node_f=2e-12 + 6e-12 + vg2_parasitic)
+    return values
+
+
+# Noise spectrum
+
+@pytest.mark.parametrize("white, flicker", [(3e-14, 3e-11), (1e-13, 2e-12)])
+def test_fit_noise_recovers_white_and_flicker(white, flicker):
+    fitted = model.fit_noise(model.spectrum(spectrum_values("ota1", white, flicker), "ota1"))
+    assert fitted == pytest.approx((white, flicker), rel=1e-6)
+
+
+def test_fit_noise_leaves_out_points_above_the_floor():
+    points = model.spectrum(spectrum_values("ota2", 1e-13, 1e-11, (10, 100, 1e3, 1e4, 1e5)), "ota2")
+    points[-1] = (1e5, 1e-3)
+    assert model.fit_noise(points) == pytest.approx((1e-13, 1e-11), rel=1e-6)
+
+
+def test_spectrum_takes_points_in_order():
+    points = model.spectrum(spectrum_values("ota1", 1e-14, 1e-12), "ota1")
+    assert [f for f, _ in points] == [10, 31.6, 100, 316, 1e3, 3.16e3, 1e4]
+
+
+def test_spectrum_refuses_a_missing_density():
+    values = spectrum_values("ota1", 1e-14, 1e-12)
+    del values["ota1_noise_v_2"]
+    with pytest.raises(measure.MeasureError, match="ota1_noise_v_2"):
+        model.spectrum(values, "ota1")
+
+
+def test_spectrum_refuses_too_few_points():
+    with pytest.raises(measure.MeasureError):
+        model.spectrum(spectrum_values("ota1", 1e-14, 1e-12, (10, 100)), "ota1")
+
+
+def test_fit_noise_refuses_a_rising_spectrum():
+    points = [(f, math.sqrt(1e-14 * f)) for f in (10, 100, 1e3, 1e4)]
+    with pytest.raises(measure.MeasureError):
+        model.fit_noise(points)
+
+
+def test_fit_noise_refuses_a_garbled_point():
+    points = model.spectrum(spectrum_values("ota1", 1e-14, 1e-12), "ota1")
+    points[3] = (points[3][0], float("nan"))
+    with pytest.raises(measure.MeasureError):
+        model.fit_noise(points)
+
+
+# Thresholds
+
+def test_thresholds_lie_half_a_step_below_the_reading():
+    found = model.thresholds(threshold_values(), 1.8)
+    assert found == pytest.approx({"compl": -0.154, "compm": -0.034, "comph": 0.116})
+
+
+def test_thresholds_refuse_a_window_that_opens_with_a_one():
+    values = threshold_values()
+    values["comph_first"] = 1.8
+    with pytest.raises(measure.MeasureError, match="comph"):
+        model.thresholds(values, 1.8)
+
+
+def test_thresholds_refuse_a_window_that_never_decides_one():
+    values = threshold_values()
+    values["compl_last"] = 0.0
+    with pytest.raises(measure.MeasureError, match="compl"):
+        model.thresholds(values, 1.8)
+
+
+def test_thresholds_refuse_crossed_comparators():
+    with pytest.raises(measure.MeasureError, match="order"):
+        model.thresholds(threshold_values(low=0.05, middle=-0.03, high=0.12), 1.8)
+
+
+def test_thresholds_refuse_a_missing_reading():
+    values = threshold_values()
+    del values["compm_read_v"]
+    with pytest.raises(measure.MeasureError, match="compm_read_v"):
+        model.thresholds(values, 1.8)
+
+
+# Capacitances
+
+def test_capacitances_take_the_parasitics_from_the_nodes():
+    units = [UNIT * (1 + 0.001 * index) for index in range(16)]
+    found = model.capacitances(capacitance_values(units))
+    assert found["units"] == pytest.approx(units)
+    assert found["sns_parasitic"] == pytest.approx(2.1e-12)
+    assert found["int2_parasitic"] == pytest.approx(0.1e-12)
+    assert found["cint1"] == pytest.approx(8e-12)
+
+
+def test_capacitances_refuse_a_node_smaller_than_its_parts():
+    with pytest.raises(measure.MeasureError, match="sns_parasitic"):
+        model.capacitances(capacitance_values([UNIT] * 16, parasitic=-0.5e-12))
+
+
+def test_capacitances_refuse_a_missing_unit():
+    values = capacitance_values([UNIT] * 16)
+    del values["unit15_f"]
+    with pytest.raises(measure.MeasureError, match="unit15_f"):
+        model.capacitances(values)
+
+
+# Sweep and codes
+
+def test_sweep_steps_at_most_a_hundredth_of_a_unit():
+    inputs = model.sweep_inputs(UNIT)
+    assert inputs[0] == 4e-12 and inputs[-1] == pytest.approx(8e-12, rel=1e-12)
+    steps = [b - a for a, b in zip(inputs, inputs[1:])]
+    assert max(steps) <= 0.01 * UNIT
+    assert len(inputs) == 911
+
+
+def test_read_codes_takes_every_conversion():
+    text = "3 inputs\ncode 0 4.0e-12 2400\ncode 1 5.0e-12 4730\ncode 2 6.0e-12 7060\n3 conversions\n"
+    assert model.read_codes(text, 3) == [2400, 4730, 7060]
+
+
+def test_read_codes_refuses_a_short_run():
+    with pytest.raises(measure.MeasureError):
+        model.read_codes("code 0 4.0e-12 2400\n1 conversions\n", 3)
+
+
+def test_read_codes_refuses_a_garbled_line():
+    text = "code 0 4.0e-12 2400\ncode 1 5.0e-12 x\n2 conversions\n"
+    with pytest.raises(measure.MeasureError):
+        model.read_codes(text, 2)
+
+
+# INL
+
+def line_codes(inputs, bumps):
+    return [round(100 + 2000 * (value - inputs[0]) / 1e-12) + bumps.get(index, 0)
+            for index, value in enumerate(inputs)]
+
+
+def test_inl_is_the_bump_in_farads():
+    inputs = [4e-12 + 1e-14 * index for index in range(401)]
+    codes = line_codes(inputs, {150: 5})
+    assert model.inl(inputs, codes, UNIT) == pytest.approx(5 * UNIT / 1024)
+
+
+@pytest.mark.parametrize("bumps", [{100: 3, 300: -7}, {100: -7, 300: 3}])
+def test_inl_takes_the_worst_of_either_sign_in_either_order(bumps):
+    inputs = [4e-12 + 1e-14 * index for index in range(401)]
+    assert model.inl(inputs, line_codes(inputs, bumps), UNIT) == pytest.approx(7 * UNIT / 1024)
+
+
+def test_inl_refuses_falling_inputs():
+    inputs = [8e-12 - 1e-14 * index for index in range(401)]
+    with pytest.raises(measure.MeasureError):
+        model.inl(inputs, line_codes(inputs, {}), UNIT)
+
+
+def test_inl_refuses_codes_that_do_not_match_the_inputs():
+    inputs = [4e-12 + 1e-14 * index for index in range(10)]
+    with pytest.raises(measure.MeasureError):
+        model.inl(inputs, line_codes(inputs, {})[:-1], UNIT)
+
+
+# Noise and agreement
+
+def test_rms_of_codes_in_farads():
+    codes = [7000, 7002] * 50
+    assert model.rms(codes, UNIT) == pytest.approx(math.sqrt(100 / 99) * UNIT / 1024)
+
+
+def test_rms_refuses_too_few_conversions():
+    with pytest.raises(measure.MeasureError):
+        model.rms([7000, 7001, 7002], UNIT)
+
+
+@pytest.mark.parametrize("first, second", [(6.0e-12, 6.002e-12), (6.002e-12, 6.0e-12)])
+def test_agreement_is_the_distance_either_way(first, second):
+    assert model.agreement(first, second) == pytest.approx(2e-15)
