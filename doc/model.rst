@@ -41,10 +41,11 @@ Equations
 
 Every phase-2 packet moves the charge
 
-    Q = VREF (e Cx - b Coff - sum of s_i C_i)
+    Q = VREF (e Cx - b Coff - sum of s_i C_i) + Qsw
 
 onto the first integrator, where ``e`` is EXC_EN during the phase 1 before, ``b`` is BASE_EN,
-``s_i`` is SEL[i] and ``C_i`` is unit ``i``'s own capacitance. The sense node holds
+``s_i`` is SEL[i], ``C_i`` is unit ``i``'s own capacitance and ``Qsw`` is the charge that S1 and S2
+leave on the sense node each packet. The sense node holds
 ``Cp = Cx + Coff + sum of C_i + Cpar``, so OTA1 sees the feedback factor
 ``beta = Cint1 / (Cint1 + Cp)``. With the OTA's DC gain ``A``, unity-gain frequency ``fu``, offset
 ``vos`` and the noise ``vn`` at its virtual ground, the output ``v1`` (about VMID) steps by
@@ -72,8 +73,8 @@ Noise is off unless ``+noise=1``. Each packet then adds:
 
 Every random value comes from ``$dist_normal`` with the seed ``noise_seed``, so a run repeats.
 
-The model leaves out slewing, the comparators' kickback and noise, charge injection of the
-switches, and any departure of the comparators' weights from 2 : 3.
+The model leaves out slewing, the comparators' kickback and noise, any part of the switches'
+charge that changes with the packet, and any departure of the comparators' weights from 2 : 3.
 
 Plusargs
 --------
@@ -93,6 +94,9 @@ gain, no offset and no noise.
    * - ``sns_parasitic``
      - 2.1 pF
      - AC run of the sense node in phase 2, less the sensor, the bank and Cint1
+   * - ``sns_charge``
+     - 0
+     - packet run: the charge on Cint1 a packet, less the plates' and the offset's
    * - ``cint1``, ``cs2``, ``cint2``
      - 8.01, 2.005, 6.008 pF
      - the cells' MIM capacitors
@@ -105,7 +109,10 @@ gain, no offset and no noise.
    * - ``ota1_ugf``, ``ota2_ugf``
      - 200 kHz, 50 kHz
      - open loop into 5.7 pF and 1.7 pF
-   * - ``ota1_offset``, ``ota2_offset``
+   * - ``ota1_offset``
+     - 0
+     - packet run: the virtual ground at the end of phase 2
+   * - ``ota2_offset``
      - 0
      - input at the operating point, output held at VMID
    * - ``ota1_white``, ``ota2_white`` (V²/Hz), ``ota1_flicker``, ``ota2_flicker`` (V²)
@@ -127,7 +134,7 @@ gain, no offset and no noise.
 Model bench
 -----------
 
-The command bench ``model`` (``scripts/model.py``) runs three short decks at the corner and seed of
+The command bench ``model`` (``scripts/model.py``) runs four short decks at the corner and seed of
 its run, on the netlist that signoff hands it, so the bank is the extracted one in sign-off:
 
 .. list-table::
@@ -139,9 +146,13 @@ its run, on the netlist that signoff hands it, so the bank is the extracted one 
      - both OTAs on the bias cell, each held at VMID by a slow servo: offset, open loop, ``.noise``
    * - ``benches/model_caps.sp``
      - the bank's 16 units and baseline, the sense node in phase 2, the second integrator's input
+   * - ``benches/model_packet.sp``
+     - the front end, both integrators, the bias and the phase generator for seven packets, with
+       seven units against a sensor that matches them and the baseline: the charge each packet leaves
+       and the first integrator's virtual ground
    * - ``benches/model_quantizer.sp``
-     - the quantizer bench's circuit, read in three windows of 8 mV a strobe
-       (from -240, -80 and +48 mV on ``y``)
+     - the quantizer bench's circuit, read in one ramp of 10 mV a strobe from -270 to +200 mV
+       on ``y``
 
 It then builds the model with ``benches/model_sweep.sv``, which converts a list of inputs, and prints:
 

@@ -36,7 +36,7 @@ module cdc_core_model #(
     // Block parameters, nominal unless given as plusargs
     real unit [16];
     real baseline;
-    real sns_parasitic;
+    real sns_parasitic, sns_charge;
     real cint1, cs2, cint2, int2_parasitic;
     real ota1_gain, ota1_ugf, ota1_offset, ota1_white, ota1_flicker;
     real ota2_gain, ota2_ugf, ota2_offset, ota2_white, ota2_flicker;
@@ -73,6 +73,9 @@ module cdc_core_model #(
 
         // Sensor lead, spare unit, wiring and OTA1 input at the sense node
         sns_parasitic = plusarg("sns_parasitic", 2.1e-12);
+
+        // Charge that the switches leave on the sense node each packet
+        sns_charge = plusarg("sns_charge", 0.0);
 
         // MIM values of the integrator cells at tt
         cint1 = plusarg("cint1", 8.01e-12);
@@ -178,7 +181,7 @@ module cdc_core_model #(
                 period = 2.0 * ($realtime - fall_time) * 1.0e-9;
 
                 // Charge of the sensor, baseline and selected units, and the sense node around them
-                charge = swing * ((excited ? sns : 0.0) - (baseline_on ? baseline : 0.0));
+                charge = swing * ((excited ? sns : 0.0) - (baseline_on ? baseline : 0.0)) + sns_charge;
                 cp = sns + baseline + sns_parasitic;
                 for (int i = 0; i < 16; i++) begin
                     if (units_on[i]) charge -= swing * unit[i];

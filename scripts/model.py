@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cdc_bank as bank  # noqa: E402
 import cdc_measure as measure  # noqa: E402
 import cdc_run  # noqa: E402
 
@@ -21,8 +22,13 @@ CODES_PER_UNIT = 1024
 # The sensor that the capacitance deck puts on the sense node
 DECK_SENSOR = 6e-12
 
-# y steps by 8 mV a strobe in the threshold deck, so each threshold lies half a step below its reading
-THRESHOLD_STEP = 8e-3
+# y steps by 10 mV a strobe in the threshold deck, so each threshold lies half a step below its reading
+THRESHOLD_STEP = 10e-3
+
+# The packet deck selects seven units, against a sensor that matches them and the baseline
+PACKET_UNITS = 7
+PACKET_COUNT = 5
+PACKET_MARKER = "* bank plates from the netlist"
 
 NOISE_INPUT = 6e-12
 NOISE_CONVERSIONS = 300
@@ -112,6 +118,24 @@ def capacitances(values, sensor=DECK_SENSOR):
     return found
 
 
+def packet_sensor(caps, units=PACKET_UNITS):
+    """Sensor that cancels the baseline and the first units, so the packets leave only their errors."""
+    return caps["baseline"] + sum(caps["units"][:units])
+
+
+def packet_charge(values, caps, vref, sensor, units=PACKET_UNITS, count=PACKET_COUNT):
+    """Charge that each packet leaves on the first integrator beyond its plates and OTA1's offset.
+
+    The deck's own bank gives the plates' charge, and its virtual ground at the end of phase 2 gives
+    the offset that the sense node sees. Returns (charge in coulombs, offset in volts).
+    """
+    start, end, offset, cint1 = measure.require(values, "v1_start_v", "v1_end_v", "vg_end_v", "packet_cint1_f")
+    plates = measure.require(values, *(f"bank_b{index}" for index in range(UNITS)), "bank_boff")
+    node = sensor + sum(plates) + caps["sns_parasitic"]
+    moved = cint1 * (end - start) / count
+    return moved - vref * (sensor - plates[-1] - sum(plates[:units])) - node * offset, offset
+
+
 def sweep_inputs(unit, low=SWEEP_LOW, high=SWEEP_HIGH):
     """Inputs from low to high, both included, in equal steps of at most 0.01 unit."""
     steps = math.ceil((high - low) / (0.01 * unit))
@@ -177,6 +201,24 @@ def plusargs(ota, caps, quantizer, vdd, vref, temp):
     return arguments
 
 
+def simulate_packets(folder, sensor):
+    """Run the packet deck with its own bank's plates printed, and return its values."""
+    deck = cdc_run.write_deck(folder, "model_packet.sp", {"cx": repr(sensor)})
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    terms = bank.control_lines(netlist, "xfront.xbank")
+    terms += "print " + " ".join(f"bank_{net.lower()}" for net in bank.UNITS + [bank.BASELINE]) + "\n"
+    text = deck.read_text()
+    if PACKET_MARKER not in text:
+        raise measure.MeasureError(f"the packet deck has no line '{PACKET_MARKER}'")
+    deck.write_text(text.replace(PACKET_MARKER + "\n", PACKET_MARKER + "\n" + terms, 1))
+    print(f"model_packet.sp: running in {folder}", flush=True)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise measure.MeasureError(f"ngspice exited with {done.returncode}; see {folder}/run.log")
+    return measure.read_log(done.stdout + done.stderr)
+
+
 def run_model(folder, image, arguments, inputs, noise=False):
     """Convert a list of inputs in the model and return the codes."""
     (folder / "inputs.txt").write_text("".join(f"{value!r}\n" for value in inputs))
@@ -202,7 +244,10 @@ def main():
     ota = cdc_run.simulate(base / "ota", "model_ota.sp", {})
     caps = capacitances(cdc_run.simulate(base / "caps", "model_caps.sp", {}))
     quantizer = thresholds(cdc_run.simulate(base / "quantizer", "model_quantizer.sp", {}), vdd)
+    sensor = packet_sensor(caps)
+    injection, offset = packet_charge(simulate_packets(base / "packet", sensor), caps, vref, sensor)
     arguments = plusargs(ota, caps, quantizer, vdd, vref, temp)
+    arguments.update(ota1_offset=offset, sns_charge=injection)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min_blocks = {measure.cpu_minutes(before, after):.2f}")
 
@@ -214,11 +259,13 @@ def main():
     for stage in ("ota1", "ota2"):
         print(f"{stage}_gain_db = {20 * math.log10(arguments[f'{stage}_gain']):.2f}")
         print(f"{stage}_ugf_khz = {arguments[f'{stage}_ugf'] / 1e3:.2f}")
-        print(f"{stage}_offset_mv = {arguments[f'{stage}_offset'] * 1e3:.4f}")
+        print(f"{stage}_offset_mv = {ota[f'{stage}_offset_v'] * 1e3:.4f}")
         print(f"{stage}_white_nv = {math.sqrt(arguments[f'{stage}_white']) * 1e9:.2f}")
         print(f"{stage}_flicker_corner_hz = {arguments[f'{stage}_flicker'] / arguments[f'{stage}_white']:.1f}")
     for name, value in quantizer.items():
         print(f"{name}_threshold_mv = {value * 1e3:.2f}")
+    print(f"ota1_offset_in_loop_mv = {offset * 1e3:.4f}")
+    print(f"sns_charge_fc = {injection * 1e15:.4f}")
 
     # Build the model
     folder = base / "model"

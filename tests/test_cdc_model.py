@@ -55,6 +55,12 @@ def test_offset_adds_the_sense_node_charge(image, tmp_path):
     assert shifted - plain == pytest.approx(node * 1e-3 / 1.8 / CU * 1024, abs=2)
 
 
+def test_switch_charge_reads_as_input(image, tmp_path):
+    plain, = convert(image, tmp_path, [6e-12])
+    shifted, = convert(image, tmp_path, [6e-12], "+sns_charge=-18e-15")
+    assert shifted - plain == pytest.approx(-10e-15 / CU * 1024, abs=2)
+
+
 def test_white_noise_reaches_the_code_through_the_estimate(image, tmp_path):
     # 2 mV rms at the virtual ground each packet is 19.7 fF at the input. The estimate weighs the
     # 76 fine packets by 76 down to 1 over 2926, which leaves 0.132 of it.

@@ -84,7 +84,7 @@ def test_fit_noise_refuses_a_garbled_point():
 
 def test_thresholds_lie_half_a_step_below_the_reading():
     found = model.thresholds(threshold_values(), 1.8)
-    assert found == pytest.approx({"compl": -0.154, "compm": -0.034, "comph": 0.116})
+    assert found == pytest.approx({"compl": -0.155, "compm": -0.035, "comph": 0.115})
 
 
 def test_thresholds_refuse_a_window_that_opens_with_a_one():
@@ -134,6 +134,39 @@ def test_capacitances_refuse_a_missing_unit():
     del values["unit15_f"]
     with pytest.raises(measure.MeasureError, match="unit15_f"):
         model.capacitances(values)
+
+
+# Packet charge
+
+def packet_values(caps, sensor, injection, offset, vref=1.8, cint1=8e-12):
+    plates = caps["units"] + [caps["baseline"]]
+    node = sensor + sum(plates) + caps["sns_parasitic"]
+    charge = vref * (sensor - caps["baseline"] - sum(caps["units"][:model.PACKET_UNITS])) + node * offset + injection
+    values = {f"bank_b{index}": unit for index, unit in enumerate(caps["units"])}
+    values.update(bank_boff=caps["baseline"], v1_start_v=0.02, vg_end_v=offset, packet_cint1_f=cint1,
+                  v1_end_v=0.02 + model.PACKET_COUNT * charge / cint1)
+    return values
+
+
+@pytest.mark.parametrize("injection, offset", [(0.5e-15, -0.6e-3), (-2e-15, 0.8e-3)])
+def test_packet_charge_separates_the_switches_from_the_offset(injection, offset):
+    caps = model.capacitances(capacitance_values([UNIT * (1 + 0.002 * index) for index in range(16)]))
+    sensor = model.packet_sensor(caps) + 0.05e-12
+    values = packet_values(caps, sensor, injection, offset)
+    assert model.packet_charge(values, caps, 1.8, sensor) == pytest.approx((injection, offset), rel=1e-6, abs=1e-21)
+
+
+def test_packet_sensor_matches_the_baseline_and_the_first_units():
+    caps = model.capacitances(capacitance_values([UNIT * (1 + 0.01 * index) for index in range(16)]))
+    assert model.packet_sensor(caps) == pytest.approx(3.08e-12 + UNIT * (7 + 0.01 * 21))
+
+
+def test_packet_charge_refuses_a_missing_plate():
+    caps = model.capacitances(capacitance_values([UNIT] * 16))
+    values = packet_values(caps, model.packet_sensor(caps), 0.5e-15, -0.6e-3)
+    del values["bank_boff"]
+    with pytest.raises(measure.MeasureError, match="bank_boff"):
+        model.packet_charge(values, caps, 1.8, model.packet_sensor(caps))
 
 
 # Sweep and codes
