@@ -186,8 +186,11 @@ def agreement(model_reading, transistor_reading):
     return abs(model_reading - transistor_reading)
 
 
-def plusargs(ota, caps, quantizer, vdd, vref, temp):
-    """The model's run-time parameters from the block runs."""
+def plusargs(ota, caps, quantizer, packet, vdd, vref, temp):
+    """The model's run-time parameters from the block runs.
+
+    OTA1's offset is the one that the packet run found in the loop, next to the switches' charge.
+    """
     arguments = {f"unit{index}": unit for index, unit in enumerate(caps["units"])}
     arguments.update(baseline=caps["baseline"], sns_parasitic=caps["sns_parasitic"], cint1=caps["cint1"],
                      cs2=caps["cs2"], cint2=caps["cint2"], int2_parasitic=caps["int2_parasitic"])
@@ -196,6 +199,7 @@ def plusargs(ota, caps, quantizer, vdd, vref, temp):
         white, flicker = fit_noise(spectrum(ota, stage))
         arguments.update({f"{stage}_gain": 10 ** (gain_db / 20), f"{stage}_ugf": ugf, f"{stage}_offset": offset,
                           f"{stage}_white": white, f"{stage}_flicker": flicker})
+    arguments.update(sns_charge=packet[0], ota1_offset=packet[1])
     arguments.update({f"{name}_threshold": value for name, value in quantizer.items()})
     arguments.update(vmid=measure.require(ota, "vmid_v")[0], vdda=vdd, vref=vref, temp=temp)
     return arguments
@@ -246,8 +250,7 @@ def main():
     quantizer = thresholds(cdc_run.simulate(base / "quantizer", "model_quantizer.sp", {}), vdd)
     sensor = packet_sensor(caps)
     injection, offset = packet_charge(simulate_packets(base / "packet", sensor), caps, vref, sensor)
-    arguments = plusargs(ota, caps, quantizer, vdd, vref, temp)
-    arguments.update(ota1_offset=offset, sns_charge=injection)
+    arguments = plusargs(ota, caps, quantizer, (injection, offset), vdd, vref, temp)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min_blocks = {measure.cpu_minutes(before, after):.2f}")
 

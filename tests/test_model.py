@@ -169,6 +169,25 @@ def test_packet_charge_refuses_a_missing_plate():
         model.packet_charge(values, caps, 1.8, model.packet_sensor(caps))
 
 
+# Model parameters
+
+def test_plusargs_take_each_block_figure():
+    caps = model.capacitances(capacitance_values([UNIT * (1 + 0.001 * index) for index in range(16)]))
+    ota = {"vmid_v": 0.694}
+    for stage, gain_db, offset in (("ota1", 94.0, 0.25e-3), ("ota2", 40.0, -0.4e-3)):
+        ota.update(spectrum_values(stage, 3e-14, 3e-11))
+        ota.update({f"{stage}_gain_db": gain_db, f"{stage}_ugf_hz": 2e5, f"{stage}_offset_v": offset})
+    quantizer = {"compl": -0.15, "compm": -0.03, "comph": 0.12}
+    arguments = model.plusargs(ota, caps, quantizer, (0.9e-15, -0.6e-3), 1.62, 1.8, 0.0)
+    assert arguments["ota1_gain"] == pytest.approx(50119, rel=1e-4)
+    assert arguments["ota2_gain"] == pytest.approx(100)
+    assert arguments["ota1_offset"] == -0.6e-3 and arguments["ota2_offset"] == -0.4e-3
+    assert arguments["sns_charge"] == 0.9e-15
+    assert arguments["unit3"] == pytest.approx(UNIT * 1.003) and arguments["baseline"] == 3.08e-12
+    assert arguments["compm_threshold"] == -0.03 and arguments["vdda"] == 1.62 and arguments["vref"] == 1.8
+    assert arguments["ota1_white"] == pytest.approx(3e-14) and arguments["ota1_flicker"] == pytest.approx(3e-11)
+
+
 # Sweep and codes
 
 def test_sweep_steps_at_most_a_hundredth_of_a_unit():
