@@ -20,7 +20,7 @@ The target runs ``scripts/crossed.py``, which calls ``signoff sim corners/crosse
 ``signoff/cdc.toml`` and ``signoff/cdc.limits.toml``, and the verdicts are collected in
 ``build/crossed/table.md``. The script exits non-zero when a run prints no figure or a row is not
 measured. The benches are ``quantizer``, ``ota``, ``comparator``, ``bias``, ``startup``,
-``stability``, ``phases`` and ``pd_current``. ``convert``, ``large_reset`` and ``wakeup`` are too
+``stability``, ``phases`` and ``pd_current``. ``convert``, ``wakeup`` and ``model`` are too
 long for this set. A whole set took 16 minutes on 8 cores, beside other runs.
 
 Corners

@@ -87,7 +87,7 @@ with the capacitor bank extracted from its layout.
      - VMID is buffered by class-AB source followers (about 175 nA). After a 7 pC kick of either
        sign it settles within 5 mV in 7.9 us at tt and 9.9 us at ss_cold, inside the 25 us reset
        window.
-     - ``bias.kick_settle_us``; ``large_reset.error_7p69_ff`` against the project's row
+     - ``bias.kick_settle_us``; ``wakeup.error_7p69_ff`` against the project's row
    * - R2-2
      - The 1 fF linearity budget leaves out code rounding (0.2 fF), the cap-high corner (x 1.13) and
        the three-point difference, which doubles a peak error.
