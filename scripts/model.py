@@ -173,6 +173,19 @@ def inl(inputs, codes, unit):
     return worst * unit / CODES_PER_UNIT
 
 
+def sweep_table(inputs, codes, unit, baseline):
+    """Each input's reading error and signed distance from the end-point line, in farads."""
+    if len(inputs) != len(codes) or len(codes) < 3:
+        raise measure.MeasureError("the table needs at least three inputs, each with its code")
+    low, high = inputs[0], inputs[-1]
+    rows = []
+    for value, code in zip(inputs, codes):
+        line = codes[0] + (codes[-1] - codes[0]) * (value - low) / (high - low)
+        rows.append((value, code, measure.capacitance(code, unit, baseline) - value,
+                     (code - line) * unit / CODES_PER_UNIT))
+    return rows
+
+
 def rms(codes, unit):
     """Standard deviation of repeated codes, in farads."""
     if len(codes) < 10:
@@ -286,6 +299,10 @@ def main():
     codes = run_model(folder, image, arguments, inputs)
     print(f"sweep_points = {len(inputs)}")
     print(f"inl_ff = {inl(inputs, codes, unit) * 1e15:.4f}")
+    with open(base / "sweep.csv", "w") as table:
+        table.write("cx_pf,code,error_ff,inl_ff\n")
+        for value, code, error, distance in sweep_table(inputs, codes, unit, baseline):
+            table.write(f"{value * 1e12:.5f},{code},{error * 1e15:.4f},{distance * 1e15:.4f}\n")
 
     # Repeat 6 pF with seeded noise
     print("model: noise", flush=True)

@@ -245,6 +245,21 @@ def test_inl_refuses_codes_that_do_not_match_the_inputs():
         model.inl(inputs, line_codes(inputs, {})[:-1], UNIT)
 
 
+def test_sweep_table_gives_error_and_signed_distance():
+    inputs = [4e-12 + 1e-14 * index for index in range(401)]
+    codes = line_codes(inputs, {150: -5})
+    rows = model.sweep_table(inputs, codes, UNIT, 7 * UNIT)
+    assert [row[1] for row in rows] == codes
+    assert rows[150][3] == pytest.approx(-5 * UNIT / 1024)
+    assert rows[10][3] == pytest.approx(0, abs=1e-20)
+    assert rows[10][2] == pytest.approx(7 * UNIT + codes[10] * UNIT / 1024 - inputs[10])
+
+
+def test_sweep_table_refuses_a_short_sweep():
+    with pytest.raises(measure.MeasureError):
+        model.sweep_table([4e-12, 8e-12], [1000, 11000], UNIT, 7 * UNIT)
+
+
 # Noise and agreement
 
 def test_rms_of_codes_in_farads():
