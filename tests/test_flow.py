@@ -1,0 +1,170 @@
+"""Tests of the flow's report reading"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import cdc_flow as flow  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+TIMING = (CASES / "timing.log").read_text()
+POWER = (CASES / "power.log").read_text()
+METRICS = (CASES / "route_metrics.json").read_text()
+
+HEADER = "Group                                    Slack\n----------------------------------------------\n"
+
+
+def slack_report(slow_setup, slow_hold, fast_setup, fast_hold):
+    def table(name, value):
+        return f"== {name}\n{HEADER}asynchronous {value + 100:.4f}\nclk {value:.4f}\n\n"
+    return (table("setup slow", slow_setup) + table("hold slow", slow_hold)
+            + table("setup fast", fast_setup) + table("hold fast", fast_hold))
+
+
+# Slack
+
+def test_report_case_gives_its_worst_slacks():
+    slacks = flow.read_slacks(TIMING)
+    assert slacks[("setup", "slow")]["clk"] == pytest.approx(497.4081)
+    assert slacks[("hold", "fast")]["asynchronous"] == pytest.approx(0.2989)
+    assert flow.worst_slack(slacks, "setup") == pytest.approx(497.4081)
+    assert flow.worst_slack(slacks, "hold") == pytest.approx(0.1927)
+
+
+@pytest.mark.parametrize("slow, fast", [(0.35, 0.12), (0.12, 0.35)])
+def test_worst_hold_is_taken_from_either_corner(slow, fast):
+    slacks = flow.read_slacks(slack_report(490.0, slow, 495.0, fast))
+    assert flow.worst_slack(slacks, "hold") == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("slow, fast", [(-0.25, 498.0), (498.0, -0.25)])
+def test_worst_setup_keeps_its_sign_from_either_corner(slow, fast):
+    slacks = flow.read_slacks(slack_report(slow, 0.2, fast, 0.3))
+    assert flow.worst_slack(slacks, "setup") == pytest.approx(-0.25)
+
+
+def test_worst_slack_includes_every_path_group():
+    text = slack_report(490.0, 0.5, 495.0, 0.6).replace("asynchronous 100.6000", "asynchronous -0.0300")
+    assert flow.worst_slack(flow.read_slacks(text), "hold") == pytest.approx(-0.03)
+
+
+def test_missing_corner_fails():
+    text = TIMING.replace("== hold fast", "== hold typical")
+    with pytest.raises(flow.FlowError, match="hold fast"):
+        flow.read_slacks(text)
+
+
+def test_garbled_slack_row_fails():
+    text = TIMING.replace("clk                                     0.1927", "clk    INF")
+    with pytest.raises(flow.FlowError, match="unread line"):
+        flow.read_slacks(text)
+
+
+def test_empty_slack_table_fails():
+    text = slack_report(490.0, 0.5, 495.0, 0.6)
+    text = text.replace(f"== hold slow\n{HEADER}asynchronous 100.5000\nclk 0.5000\n", f"== hold slow\n{HEADER}")
+    with pytest.raises(flow.FlowError, match="no constrained path"):
+        flow.read_slacks(text)
+
+
+def test_empty_report_fails():
+    with pytest.raises(flow.FlowError):
+        flow.read_slacks("")
+
+
+# Power, area and cells
+
+def test_power_at_typical():
+    total, leakage = flow.read_power(POWER)
+    assert total == pytest.approx(0.51352e-6)
+    assert leakage == pytest.approx(8.5359e-9)
+
+
+def test_power_with_columns_that_do_not_add_up_fails():
+    text = POWER.replace("Total                2.4862e-07", "Total                4.4862e-07")
+    with pytest.raises(flow.FlowError, match="add up"):
+        flow.read_power(text)
+
+
+def test_power_without_total_fails():
+    text = POWER.replace("Total                2.4862e-07", "Sum                  2.4862e-07")
+    with pytest.raises(flow.FlowError, match="Total"):
+        flow.read_power(text)
+
+
+def test_activity_covers_every_pin():
+    assert flow.read_activity(POWER) == 7165
+
+
+def test_activity_with_unannotated_pins_fails():
+    with pytest.raises(flow.FlowError, match="12 pins"):
+        flow.read_activity(POWER.replace("unannotated     0", "unannotated    12"))
+
+
+def test_activity_without_vcd_pins_fails():
+    with pytest.raises(flow.FlowError, match="no pin"):
+        flow.read_activity(POWER.replace("vcd          7165", "vcd             0"))
+
+
+def test_missing_activity_report_fails():
+    with pytest.raises(flow.FlowError, match="activity"):
+        flow.read_activity(POWER.replace("== activity", "== annotation"))
+
+
+def test_area_and_cells():
+    assert flow.read_area(TIMING) == (pytest.approx(17648.0), pytest.approx(44.0))
+    assert flow.read_cells(TIMING) == 6414 - 3900 - 525
+
+
+def test_missing_area_fails():
+    with pytest.raises(flow.FlowError, match="area"):
+        flow.read_area(TIMING.replace("Design area", "Design size"))
+
+
+def test_missing_cell_section_fails():
+    with pytest.raises(flow.FlowError, match="cells"):
+        flow.read_cells(TIMING.replace("== cells", "== usage"))
+
+
+# Routing
+
+DRC_TWO = """violation type: Short
+\tsrcs: net12 net40
+\tbbox = ( 20.125, 31.6 ) - ( 20.265, 31.74 ) on Layer met1
+violation type: Metal Spacing
+\tsrcs: net7 _0829_
+\tbbox = ( 44.3, 12.1 ) - ( 44.44, 12.24 ) on Layer met2
+"""
+
+
+def test_clean_route_gives_zero():
+    assert flow.read_route_violations(METRICS, "") == 0
+
+
+def test_route_violations_are_counted():
+    metrics = METRICS.replace('"detailedroute__route__drc_errors": 0', '"detailedroute__route__drc_errors": 2')
+    assert flow.read_route_violations(metrics, DRC_TWO) == 2
+
+
+def test_route_count_against_report_mismatch_fails():
+    with pytest.raises(flow.FlowError, match="lists 2"):
+        flow.read_route_violations(METRICS, DRC_TWO)
+
+
+def test_route_metrics_without_count_fails():
+    metrics = METRICS.replace('"detailedroute__route__drc_errors":', '"detailedroute__route__drc_total":')
+    with pytest.raises(flow.FlowError, match="no violation count"):
+        flow.read_route_violations(metrics, "")
+
+
+def test_garbled_route_metrics_fail():
+    with pytest.raises(flow.FlowError, match="no violation count"):
+        flow.read_route_violations(METRICS[: len(METRICS) // 2], "")
+
+
+def test_negative_route_count_fails():
+    metrics = METRICS.replace('"detailedroute__route__drc_errors": 0', '"detailedroute__route__drc_errors": -1')
+    with pytest.raises(flow.FlowError, match="not a count"):
+        flow.read_route_violations(metrics, "")
