@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/cdc.toml
 
-.PHONY: all netlist rtl layout picture convert crossed check test clean
+.PHONY: all netlist rtl layout picture convert crossed flow check test clean
 
 all: netlist rtl layout
 
@@ -41,6 +41,10 @@ convert: all
 # Short benches at the crossed corners, outside CI, into build/crossed/table.md
 crossed: all
 	python3 scripts/crossed.py
+
+# Control logic through the OpenROAD flow, into build/flow
+flow:
+	python3 scripts/cdc_flow.py
 
 check:
 	python3 -m pytest -q tests
