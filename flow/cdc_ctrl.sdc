@@ -12,15 +12,15 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # Comparator decisions
-# The strobe falls inside the gap after the rising edge, and the latches hold until the next
-# strobe, so COMP is valid from 1 us after the rising edge until the following one.
+# The comparators are strobed inside the gap after the rising edge and their latches hold until
+# the next strobe, so COMP changes only within 1 us after a rising edge.
 set_input_delay -clock clk -max 1000 [get_ports {comp[*]}]
 set_input_delay -clock clk -min 0 [get_ports {comp[*]}]
 
 # Host inputs
-# START and PD are taken to come from a host clocked by CLK that moves them on the rising edge
-# and settles them within the gap. PD must not be released near a falling edge, where it would
-# clear the registers of the packet sequence in the middle of their update.
+# START and PD are taken to come from a host clocked by CLK that changes them on the rising edge
+# and settles them within the gap. Released near a falling edge, PD would let some registers of
+# the packet sequence leave reset on that edge and others not.
 set_input_delay -clock clk -max $gap [get_ports {start pd}]
 set_input_delay -clock clk -min 0 [get_ports {start pd}]
 

@@ -11,16 +11,24 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/cdc_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/cdc_ctrl.sdc
 
+# Synthesis
+# Giving any operator option drops the flow's Kogge-Stone adders for ripple carry, and -noabc
+# skips the generic mapping pass before the Liberty one. At a 20 kHz clock this took synthesis
+# from 133 s to 24 s and the logic from 1914 to 1514 cells.
+export SYNTH_OPERATIONS_ARGS = -noabc
+
 # Slow and fast corners
-# DVDD runs at 1.62 to 1.98 V and 0 to 70 C. The kit's nearest views are 1.60 V at 100 C and
-# 1.95 V at -40 C, so the slow corner lies outside the range and the fast one 30 mV inside it.
+# DVDD runs at 1.62 to 1.98 V and 0 to 70 C, and the kit has no slow or fast view inside that
+# range. The slow corner is 1.60 V at -40 C, which timed slower here than 1.60 V at 100 C, and the
+# fast corner is 1.95 V at -40 C, the highest supply that the kit gives.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.65
+# Detailed routing took half as long at 30 % as at 40 %
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.5
 
 # Repair
 export HOLD_SLACK_MARGIN = 0.1
