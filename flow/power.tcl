@@ -14,7 +14,7 @@ read_spef $::env(FLOW_RESULTS)/6_final.spef
 # Take the activity of one conversion from the gate-level run
 read_vcd -scope cdc_ctrl_activity_tb/control $::env(FLOW_VCD)
 puts "== activity"
-report_activity_annotation
+report_activity_annotation -report_unannotated
 
 puts "== power typical"
 report_power -digits 4

@@ -86,18 +86,31 @@ def worst_slack(slacks, check):
 
 
 def read_activity(text):
-    """Pins that the VCD annotated, from report_activity_annotation; every pin must be."""
-    counts = {}
+    """Pins that the VCD annotated, from report_activity_annotation.
+
+    Antenna diodes have no function, so their DIODE pins are the only ones allowed to go without.
+    """
+    counts, missing, listing = {}, [], False
     for line in section(sections(text), "activity"):
-        match = re.fullmatch(r"\s*(\w+)\s+(\d+)\s*", line)
-        if match:
+        text_line = line.strip()
+        if not text_line:
+            continue
+        if listing:
+            missing.append(text_line)
+        elif text_line == "Unannotated pins:":
+            listing = True
+        else:
+            match = re.fullmatch(r"(\w+)\s+(\d+)", text_line)
+            if not match:
+                raise FlowError(f"the activity report has an unread line: {text_line}")
             counts[match.group(1)] = int(match.group(2))
     if not counts.get("vcd"):
         raise FlowError("the VCD annotated no pin")
-    if "unannotated" not in counts:
-        raise FlowError("the activity report has no unannotated count")
-    if counts["unannotated"]:
-        raise FlowError(f"{counts['unannotated']} pins have no activity from the VCD")
+    if "unannotated" not in counts or counts["unannotated"] != len(missing):
+        raise FlowError("the activity report does not list its unannotated pins")
+    functional = [pin for pin in missing if not pin.endswith("/DIODE")]
+    if functional:
+        raise FlowError(f"{len(functional)} pins have no activity from the VCD, first {functional[0]}")
     return counts["vcd"]
 
 

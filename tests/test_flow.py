@@ -98,8 +98,19 @@ def test_activity_covers_every_pin():
     assert flow.read_activity(POWER) == 7165
 
 
-def test_activity_with_unannotated_pins_fails():
-    with pytest.raises(flow.FlowError, match="12 pins"):
+def test_activity_allows_antenna_diodes():
+    text = POWER.replace("unannotated     0", "unannotated     2\nUnannotated pins:\n ANTENNA_1/DIODE\n ANTENNA_7/DIODE")
+    assert flow.read_activity(text) == 7165
+
+
+def test_activity_with_unannotated_logic_fails():
+    text = POWER.replace("unannotated     0", "unannotated     2\nUnannotated pins:\n ANTENNA_1/DIODE\n _2547_/B")
+    with pytest.raises(flow.FlowError, match="1 pins .* _2547_/B"):
+        flow.read_activity(text)
+
+
+def test_activity_count_without_its_list_fails():
+    with pytest.raises(flow.FlowError, match="does not list"):
         flow.read_activity(POWER.replace("unannotated     0", "unannotated    12"))
 
 
@@ -130,13 +141,7 @@ def test_missing_cell_section_fails():
 
 # Routing
 
-DRC_TWO = """violation type: Short
-\tsrcs: net12 net40
-\tbbox = ( 20.125, 31.6 ) - ( 20.265, 31.74 ) on Layer met1
-violation type: Metal Spacing
-\tsrcs: net7 _0829_
-\tbbox = ( 44.3, 12.1 ) - ( 44.44, 12.24 ) on Layer met2
-"""
+DRC_ONE = (CASES / "route_drc_one.rpt").read_text()
 
 
 def test_clean_route_gives_zero():
@@ -144,13 +149,15 @@ def test_clean_route_gives_zero():
 
 
 def test_route_violations_are_counted():
+    metrics = METRICS.replace('"detailedroute__route__drc_errors": 0', '"detailedroute__route__drc_errors": 1')
+    assert flow.read_route_violations(metrics, DRC_ONE) == 1
     metrics = METRICS.replace('"detailedroute__route__drc_errors": 0', '"detailedroute__route__drc_errors": 2')
-    assert flow.read_route_violations(metrics, DRC_TWO) == 2
+    assert flow.read_route_violations(metrics, DRC_ONE + DRC_ONE) == 2
 
 
 def test_route_count_against_report_mismatch_fails():
-    with pytest.raises(flow.FlowError, match="lists 2"):
-        flow.read_route_violations(METRICS, DRC_TWO)
+    with pytest.raises(flow.FlowError, match="lists 1"):
+        flow.read_route_violations(METRICS, DRC_ONE)
 
 
 def test_route_metrics_without_count_fails():
