@@ -34,6 +34,6 @@ set_output_delay -clock clk -clock_fall -min 0 $falling_outputs
 set_output_delay -clock clk -max [expr {$period - $gap}] [get_ports exc_en]
 set_output_delay -clock clk -min 0 [get_ports exc_en]
 
-# Derates
+# Derates on cells and nets
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

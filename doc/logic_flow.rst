@@ -1,0 +1,132 @@
+Control logic flow
+==================
+
+The control logic (``rtl/cdc_ctrl.sv``) is taken to a routed sky130hd layout by the stock
+OpenROAD-flow-scripts flow in ``$FLOW_HOME``. ``scripts/cdc_flow.py`` runs the flow's own Makefile
+with the configuration in ``flow/``, converts one input on the routed netlist, and reads the
+slack, routing and power figures from OpenROAD's reports. No flow file is copied into the
+project.
+
+Running the flow
+----------------
+
+To run it by hand, into ``build/flow``::
+
+    make flow
+
+To run it as the ``flow`` bench of ``signoff/cdc.toml``, into the run folder::
+
+    signoff sim signoff/cdc.toml flow --out build/signoff/flow-1
+
+Every run starts from an empty work folder, because the flow's Makefile would otherwise keep
+results older than the sources. The script runs the stages ``synth``, ``floorplan``, ``place``,
+``cts``, ``route`` and ``finish`` on two threads, then:
+
+1. converts 6 pF once on the RTL and once on the routed netlist (``6_final.v`` with the kit's
+   cell models), in Icarus around the ideal loop of ``model/cdc_loop.sv``, and fails unless both
+   read the same code;
+2. times the routed design in OpenSTA at the slow and fast corners, with the parasitics that the
+   flow extracted (``6_final.spef``);
+3. reads the power at typical in a second OpenSTA session, with the switching activity of the
+   routed netlist's conversion.
+
+The script exits non-zero when a stage, a simulation or a report fails, or when a report lacks a
+section or holds a line that it cannot read.
+
+Corners
+-------
+
+DVDD runs at 1.62 to 1.98 V and 0 to 70 C, and the kit's sky130_fd_sc_hd Liberty has no slow or
+fast view inside that range. The views below bracket it.
+
+======= ==================================== =================================
+Corner  Liberty                              Use
+======= ==================================== =================================
+slow    ``sky130_fd_sc_hd__ss_n40C_1v60``    repair and slack
+fast    ``sky130_fd_sc_hd__ff_n40C_1v95``    repair and slack
+typical ``sky130_fd_sc_hd__tt_025C_1v80``    synthesis and power
+======= ==================================== =================================
+
+At 1.60 V the cold view timed slower than the hot one (``ss_100C_1v60``) on this design. The
+constraints derate every cell and net by 5 %, early and late.
+
+Constraints
+-----------
+
+``flow/cdc_ctrl.sdc`` constrains the logic as the macro runs. The clock has a period of 50 us and
+a 50 % duty. The logic updates SEL, BASE_EN, RST1, RST2, DOUT and DRDY on the falling edge and
+EXC_EN on the rising edge.
+
+====================================== =========================================================
+Ports                                  Constraint
+====================================== =========================================================
+CLK                                    50 us period, rising edge at 0, falling edge at 25 us
+COMP[2:0]                              change within 1 us after a rising edge (strobe and latch)
+START, PD                              change within 0.5 us after a rising edge (host on CLK)
+SEL, BASE_EN, RST1, RST2, DOUT, DRDY   settle within 0.5 us after the falling edge
+EXC_EN                                 settles within 0.5 us after the rising edge
+every input                            driven by a ``buf_2``
+every output                           20 fF load
+====================================== =========================================================
+
+The 0.5 us output budget is the non-overlap gap that follows each clock edge, so every enable is
+settled before the phase that uses it begins. PD is an asynchronous clear. You must release it
+away from a falling edge, otherwise some registers leave reset on that edge and others do not.
+
+Figures
+-------
+
+================== ========================================================================
+Figure             Meaning
+================== ========================================================================
+setup_slack_ns     worst setup or recovery slack at the slow and fast corners
+hold_slack_ns      worst hold or removal slack at the slow and fast corners
+route_violations   violations left by detailed routing, checked against its DRC report
+power_tt_uw        power at typical over one conversion at 6 pF
+leakage_tt_uw      leakage part of power_tt_uw
+area_um2           standard-cell area, fill excluded
+cells              cells, fill and tap cells excluded
+cpu_min, wall_min  CPU and wall time of the whole run
+================== ========================================================================
+
+The power comes from the activity of the routed netlist in a zero-delay simulation, so it has no
+glitch power and is a lower bound. Antenna diodes are the only cells allowed to have no activity.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/cdc.toml flow --out build/signoff/flow-1`` on
+an 8-core machine that was running other simulations at the same time. A second run of
+``scripts/cdc_flow.py`` by hand gave the same slack, routing, power, area and cell figures.
+
+======================================= ============ ====================
+Row or figure                           Limit        Result
+======================================= ============ ====================
+Setup slack (logic_setup_slack)         at least 0   496.96 ns, slow
+Hold slack (logic_hold_slack)           at least 0   0.107 ns, fast
+Routing violations                      0            0
+Power at typical, one conversion        0.3 uW       0.476 uW, not met
+Leakage at typical                                   0.008 uW
+Standard-cell area                                   17626 um2 (35 %)
+Cells                                                1624
+Run time                                             17.5 CPU-min, 10.7 min
+======================================= ============ ====================
+
+The setup slack is that of the outputs against their 0.5 us budget. The worst hold slack is the
+removal check of PD at the register of EXC_EN, the one register on the rising edge. The flow
+repairs hold to a margin of 0.1 ns, and it put a delay cell on START's path to the same register
+for that reason. Detailed
+routing took 6.0 minutes and global routing 2.2 minutes, of which pin access took about 2 minutes
+in each. Synthesis took 22 s.
+
+Known limits
+------------
+
+The power at typical exceeds the architecture's budget of 0.3 uW for the logic. The code
+formation multiplies the cascade-of-integrators sum by a 23-bit constant in 64-bit arithmetic,
+which maps to most of the 191 full and 276 half adders of the netlist. Its operand changes on
+every fine packet, so the adder tree switches on every cycle although its result is used once per
+conversion. The flip-flops and the clock tree draw about another 0.18 uW.
+
+A run takes about 11 minutes, longer than the few minutes aimed at. Most of it is routing, and
+the code formation makes up most of the routed cells.
