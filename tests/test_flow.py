@@ -175,3 +175,28 @@ def test_negative_route_count_fails():
     metrics = METRICS.replace('"detailedroute__route__drc_errors": 0', '"detailedroute__route__drc_errors": -1')
     with pytest.raises(flow.FlowError, match="not a count"):
         flow.read_route_violations(metrics, "")
+
+
+# Running
+
+def test_missing_flow_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(flow.FlowError, match="FLOW_HOME"):
+        flow.run(tmp_path / "work")
+
+
+def test_failed_stage_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setattr(flow.subprocess, "run", lambda *args, **kwargs: flow.subprocess.CompletedProcess(args, 2))
+    with pytest.raises(flow.FlowError, match="make route failed with exit code 2"):
+        flow.make(tmp_path, "route", log=tmp_path / "make.log")
+
+
+def test_failure_exits_non_zero(monkeypatch, capsys):
+    def fail(work):
+        raise flow.FlowError("detailed routing stopped")
+    monkeypatch.setattr(flow, "run", fail)
+    with pytest.raises(SystemExit) as stop:
+        flow.main()
+    assert stop.value.code == 1
+    assert "detailed routing stopped" in capsys.readouterr().err
