@@ -26,9 +26,13 @@ results older than the sources. The script runs the stages ``synth``, ``floorpla
    cell models), in Icarus around the ideal loop of ``model/cdc_loop.sv``, and fails unless both
    read the same code;
 2. times the routed design in OpenSTA at the slow and fast corners, with the parasitics that the
-   flow extracted (``6_final.spef``);
+   flow extracted (``6_final.spef``), and lists its slew, capacitance and fanout violations;
 3. reads the power at typical in a second OpenSTA session, with the switching activity of the
    routed netlist's conversion.
+
+Detailed routing reuses the pin access that global routing made, because that step took about
+2 minutes in each. The repair after global routing is skipped so that no cell moves in between.
+On this design the repair changed nothing, and the routed DEF came out the same either way.
 
 The script exits non-zero when a stage, a simulation or a report fails, or when a report lacks a
 section or holds a line that it cannot read.
@@ -82,6 +86,7 @@ Figure             Meaning
 setup_slack_ns     worst setup or recovery slack at the slow and fast corners
 hold_slack_ns      worst hold or removal slack at the slow and fast corners
 route_violations   violations left by detailed routing, checked against its DRC report
+rule_violations    slew, capacitance and fanout violations at the slow and fast corners
 power_tt_uw        power at typical over one conversion at 6 pF
 leakage_tt_uw      leakage part of power_tt_uw
 area_um2           standard-cell area, fill excluded
@@ -95,9 +100,10 @@ glitch power and is a lower bound. Antenna diodes are the only cells allowed to 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/cdc.toml flow --out build/signoff/flow-1`` on
-an 8-core machine that was running other simulations at the same time. A second run of
-``scripts/cdc_flow.py`` by hand gave the same slack, routing, power, area and cell figures.
+The figures below come from ``signoff sim signoff/cdc.toml flow --out build/signoff/flow-2`` on
+an 8-core machine that was running other simulations at the same time. Two earlier runs, with
+pin access repeated in detailed routing, gave the same slack, routing, power, area and cell
+figures.
 
 ======================================= ============ ====================
 Row or figure                           Limit        Result
@@ -105,19 +111,19 @@ Row or figure                           Limit        Result
 Setup slack (logic_setup_slack)         at least 0   496.96 ns, slow
 Hold slack (logic_hold_slack)           at least 0   0.107 ns, fast
 Routing violations                      0            0
+Slew, capacitance and fanout            0            0
 Power at typical, one conversion        0.3 uW       0.476 uW, not met
 Leakage at typical                                   0.008 uW
 Standard-cell area                                   17626 um2 (35 %)
 Cells                                                1624
-Run time                                             17.5 CPU-min, 10.7 min
+Run time                                             13.6 CPU-min, 8.9 min
 ======================================= ============ ====================
 
 The setup slack is that of the outputs against their 0.5 us budget. The worst hold slack is the
 removal check of PD at the register of EXC_EN, the one register on the rising edge. The flow
 repairs hold to a margin of 0.1 ns, and it put a delay cell on START's path to the same register
-for that reason. Detailed
-routing took 6.0 minutes and global routing 2.2 minutes, of which pin access took about 2 minutes
-in each. Synthesis took 22 s.
+for that reason. Detailed routing took 4.1 minutes, global routing 2.0 minutes (1.9 of them in pin
+access) and synthesis 24 s.
 
 Known limits
 ------------
@@ -128,5 +134,6 @@ which maps to most of the 191 full and 276 half adders of the netlist. Its opera
 every fine packet, so the adder tree switches on every cycle although its result is used once per
 conversion. The flip-flops and the clock tree draw about another 0.18 uW.
 
-A run takes about 11 minutes, longer than the few minutes aimed at. Most of it is routing, and
-the code formation makes up most of the routed cells.
+A run takes about 9 minutes, longer than the few minutes aimed at. Most of it is routing, and
+the code formation makes up close to half of the cells. With the code formation replaced by the
+plain sum, synthesis gave 845 cells and 7536 um2 of cell area, against 1514 cells and 15474 um2.

@@ -33,3 +33,11 @@ export PLACE_DENSITY = 0.5
 # Repair
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
+
+# Routing
+# Skip the repair after global routing, so no cell moves after its pin access, and let detailed
+# routing reuse that pin access rather than repeat it. The repair changed nothing here, the routed
+# DEF came out identical, and the run took 2 minutes less. The final timing run still reports any
+# slew, capacitance or fanout violation.
+export SKIP_INCREMENTAL_REPAIR = 1
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5

@@ -22,11 +22,14 @@ foreach corner {slow fast} {
     report_checks -path_delay min -scenes $corner -format slack_only -digits 4
 }
 
-# Worst paths and design rules, for the record
+# Slew, capacitance and fanout at both corners
+puts "== rules"
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# Worst paths, for the record
 puts "== paths"
 report_checks -path_delay max -scenes slow -format full_clock_expanded -digits 3
 report_checks -path_delay min -scenes fast -format full_clock_expanded -digits 3
-report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 # Area and cells
 puts "== area"

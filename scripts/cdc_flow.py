@@ -85,6 +85,21 @@ def worst_slack(slacks, check):
     return min(values)
 
 
+def read_rule_violations(text):
+    """Slew, capacitance and fanout violators from report_check_types -violators."""
+    count = 0
+    for line in section(sections(text), "rules"):
+        entry = line.strip()
+        if not entry or entry in ("max slew", "max capacitance", "max fanout") or re.fullmatch(r"-+", entry):
+            continue
+        if re.fullmatch(r"Pin\s+Limit\s+\w+\s+Slack", entry):
+            continue
+        if not re.fullmatch(rf"\S+\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \(VIOLATED\)", entry):
+            raise FlowError(f"the design rule report has an unread line: {entry}")
+        count += 1
+    return count
+
+
 def read_activity(text):
     """Pins that the VCD annotated, from report_activity_annotation.
 
@@ -272,6 +287,7 @@ def run(work):
     violations = read_route_violations((logs / "5_2_route.json").read_text(),
                                        (reports / "5_route_drc.rpt").read_text())
     slacks = read_slacks(text)
+    rules = read_rule_violations(text)
     read_activity(power_text)
     total_w, leakage_w = read_power(power_text)
     area, utilization = read_area(text)
@@ -282,6 +298,7 @@ def run(work):
     print(f"setup_slack_ns = {worst_slack(slacks, 'setup'):.4f}")
     print(f"hold_slack_ns = {worst_slack(slacks, 'hold'):.4f}")
     print(f"route_violations = {violations}")
+    print(f"rule_violations = {rules}")
     print(f"power_tt_uw = {total_w * 1e6:.4f}")
     print(f"leakage_tt_uw = {leakage_w * 1e6:.4f}")
     print(f"area_um2 = {area:.1f}")

@@ -27,10 +27,10 @@ def slack_report(slow_setup, slow_hold, fast_setup, fast_hold):
 
 def test_report_case_gives_its_worst_slacks():
     slacks = flow.read_slacks(TIMING)
-    assert slacks[("setup", "slow")]["clk"] == pytest.approx(497.4081)
-    assert slacks[("hold", "fast")]["asynchronous"] == pytest.approx(0.2989)
-    assert flow.worst_slack(slacks, "setup") == pytest.approx(497.4081)
-    assert flow.worst_slack(slacks, "hold") == pytest.approx(0.1927)
+    assert slacks[("setup", "slow")]["clk"] == pytest.approx(496.9643)
+    assert slacks[("hold", "fast")]["clk"] == pytest.approx(0.1959)
+    assert flow.worst_slack(slacks, "setup") == pytest.approx(496.9643)
+    assert flow.worst_slack(slacks, "hold") == pytest.approx(0.1070)
 
 
 @pytest.mark.parametrize("slow, fast", [(0.35, 0.12), (0.12, 0.35)])
@@ -57,7 +57,7 @@ def test_missing_corner_fails():
 
 
 def test_garbled_slack_row_fails():
-    text = TIMING.replace("clk                                     0.1927", "clk    INF")
+    text = TIMING.replace("clk                                     0.1959", "clk    INF")
     with pytest.raises(flow.FlowError, match="unread line"):
         flow.read_slacks(text)
 
@@ -72,6 +72,27 @@ def test_empty_slack_table_fails():
 def test_empty_report_fails():
     with pytest.raises(flow.FlowError):
         flow.read_slacks("")
+
+
+# Design rules
+
+def test_clean_design_rules_give_zero():
+    assert flow.read_rule_violations(TIMING) == 0
+
+
+def test_design_rule_violators_are_counted():
+    assert flow.read_rule_violations((CASES / "rules_violated.log").read_text()) == 5
+
+
+def test_garbled_design_rule_line_fails():
+    text = (CASES / "rules_violated.log").read_text().replace("-22 (VIOLATED)", "-22 (violated)")
+    with pytest.raises(flow.FlowError, match="unread line"):
+        flow.read_rule_violations(text)
+
+
+def test_missing_design_rule_report_fails():
+    with pytest.raises(flow.FlowError, match="rules"):
+        flow.read_rule_violations(slack_report(490.0, 0.5, 495.0, 0.6))
 
 
 # Power, area and cells
@@ -125,8 +146,8 @@ def test_missing_activity_report_fails():
 
 
 def test_area_and_cells():
-    assert flow.read_area(TIMING) == (pytest.approx(17648.0), pytest.approx(44.0))
-    assert flow.read_cells(TIMING) == 6414 - 3900 - 525
+    assert flow.read_area(TIMING) == (pytest.approx(17626.0), pytest.approx(35.0))
+    assert flow.read_cells(TIMING) == 7364 - 5068 - 672
 
 
 def test_missing_area_fails():
