@@ -39,6 +39,10 @@ module cdc_ctrl (
     logic [3:0]  pinned;     // fine strobes in a row at the end of the CDAC
     logic [10:0] sum1;
     logic [15:0] sum2;
+    logic        finishing;
+    logic [15:0] coi_final;
+    logic [1:0]  last78_final;
+    logic [2:0]  comp_final;
 
     // Take a run of units from a start position, wrapping round the 16
     function automatic logic [15:0] rotate_units(input logic [4:0] count, input logic [3:0] first);
@@ -85,6 +89,13 @@ module cdc_ctrl (
 
     assign exc_en = armed;
 
+    // Hold the estimate's operands at zero until the last decision, so its adders switch once a
+    // conversion and not on every fine packet
+    assign finishing = active && packet == Packets - 1;
+    assign coi_final = finishing ? sum2 : '0;
+    assign last78_final = finishing ? previous : '0;
+    assign comp_final = finishing ? comp : '0;
+
     // Advance at the start of each phase 2
     always_ff @(negedge clk or posedge pd) begin
         if (pd) begin
@@ -124,7 +135,7 @@ module cdc_ctrl (
                 if (at_end(band, last) && pinned >= EndRun - 1)
                     dout <= band == 4'd1 ? 14'd0 : 14'd16383;
                 else
-                    dout <= code_of(sum2, previous, last);
+                    dout <= code_of(coi_final, last78_final, level_of(comp_final));
                 drdy <= 1'b1;
                 begin_new = armed;
                 active <= armed;
