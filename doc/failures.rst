@@ -333,3 +333,61 @@ zero-current state and the start-up bench still printed 0.2 us, because it measu
 against the run's own final current of 1.4 pA. The bench now counts a final bias current below
 10 nA as never settled, and prints that current for a row of its own (15 to 50 nA). The slip is
 kept as a planted fault (``bias_kick_on_nb``), which the start-up row now catches with 90 us.
+
+Model agreement missed at ff_hot
+--------------------------------
+
+The model first took OTA1's offset from an open-loop run of the amplifier and left out the charge
+that S1 and S2 leave on the sense node. At ff_hot it then read 1.14 fF away from the transistor
+conversion at 6.0 pF. The open-loop offset is 0.065 mV off the offset in the loop, which is worth
+about 0.6 fF at the sense node. The model bench now runs the front end, both integrators, the bias
+and the phases for seven packets with no net charge, and takes OTA1's offset in the loop and the
+switches' charge a packet from that run (``model_packet.sp``). ff_hot then agrees within 0.76 fF.
+
+Model packet run saturated at ff_hot
+------------------------------------
+
+The packet run first held a fixed 6.15 pF sensor against the baseline and seven units, which
+cancels only with the typical unit. At ff_hot each packet moved v1 by about 160 mV. The run's
+sensor is now its own baseline plus seven of its own units.
+
+Model threshold windows too narrow
+----------------------------------
+
+The model's threshold deck first searched each threshold in its own window. At ss_cold the middle
+threshold sat only 11 mV inside its window, less than three sigmas of mismatch. One ramp from
+-270 to +200 mV at 10 mV a strobe now reads all three thresholds at every corner and seed seen.
+
+Logic power over its budget
+---------------------------
+
+The routed logic drew 0.476 uW at tt against the 0.3 uW that the plan gives it. The estimate's
+multiply and sums took the running CoI sum, which changes in every fine packet, so its adders
+switched every cycle. The estimate's operands are now held at zero until the last decision, which
+brought the logic to 0.313 uW. The rest is the flip-flops and the clock tree (0.18 uW) and the
+sums and the unit rotation, and it stays listed as open.
+
+Power analysis took leakage from another corner
+-----------------------------------------------
+
+With the slow, fast and typical Liberty loaded in one OpenSTA session, the power report gave
+367 nW of flip-flop leakage at typical, against 1.1 nW with the typical view alone. Power is now
+read in a session of its own. The first estimate, with the default switching activity, gave
+25 uW through the adder chains, so power now uses the activity of a gate-level conversion, and
+only antenna diode pins, which have no activity, may go unannotated.
+
+Synthesis slow and large
+------------------------
+
+The flow's default Kogge-Stone adders and its generic mapping pass took 133 s and gave 1914 cells.
+Ripple-carry adders and Liberty mapping alone took 24 s and gave 1514 cells, which the 50 us
+clock allows many times over.
+
+Reset test saw EXC_EN unknown after power-up
+--------------------------------------------
+
+An asynchronous clear in RTL acts on PD's edge. With PD high from time zero, Icarus sees no edge,
+so each register is cleared only on its own first clock edge. EXC_EN is registered on the rising
+edge, so it stayed unknown after the first falling edge, which the usage notes had called enough.
+The usage notes now ask for PD high over a whole clock period at power-up, and the reset test
+watches that case after both edges and also drives PD high from unknown.
