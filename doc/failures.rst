@@ -391,3 +391,32 @@ so each register is cleared only on its own first clock edge. EXC_EN is register
 edge, so it stayed unknown after the first falling edge, which the usage notes had called enough.
 The usage notes now ask for PD high over a whole clock period at power-up, and the reset test
 watches that case after both edges and also drives PD high from unknown.
+
+Middle comparator offset came partly from its bench
+---------------------------------------------------
+
+The quantizer bench reads the middle comparator's offset as -28.3 mV at tt. Converter windows at
+the three locked corners, read 2 ns after the strobe rather than after the decision, show most of
+it to come from the bench and from the copies' switches:
+
+* the bench ran at ngspice's default truncation tolerance, which took 9 mV (-19.2 mV at a
+  tolerance of 1, which the converter runs at because of the logic's bridges);
+* its 100 kOhm sources pulled v1 back by about 4 mV within the 5 ns of the decision, which the
+  converter's outputs do not;
+* each copy's switch leaves about -3.5 mV on its 0.12 pF, which is -17 mV on 2 v1 + 3 v2;
+* v1 and v2 present about 0.37 pF of gate and wiring, which does not follow the MIM corner as the
+  copies do, so their kicks differed by about 10 % in opposite directions at ss_cold and ff_hot;
+* the comparator's minimum-size latch devices set most of its mismatch, about 15 mV sigma on
+  2 v1 + 3 v2, with one seed at -43.7 mV.
+
+A quantizer with 2 pF of MIM on each of v1 and v2, 0.79 pF copies, 3.8 um threshold plates,
+16 um and 24 um input pairs and 4/0.6 latch devices, read by a bench at a tolerance of 1 that finds
+each threshold by successive approximation, met the middle offset at every locked corner (-4.75 to
++1.68 mV) and over five seeds (-14.1 to -1.1 mV, 4.95 mV sigma), with both gaps in range, and the
+converter gave the same codes at tt within one code. It also cut the second integrator's phase
+margin from 83.0 to 66.1 deg, the first amplifier's crossover at ss_cold to 55.9 kHz and the upper
+plate's settling before the strobe at ss_cold to 1.40 ns. It was not taken into this release,
+because its conversions, wake-up, power-down and model runs at ss_cold and ff_hot were not made.
+The outer comparators also answer to how y splits between v1 and v2: a millivolt of v2 moves the
+lower threshold by about 8 mV, because the pair with the higher gate voltage takes more of the
+tail current. That is not fixed.
