@@ -417,6 +417,8 @@ converter gave the same codes at tt within one code. It also cut the second inte
 margin from 83.0 to 66.1 deg, the first amplifier's crossover at ss_cold to 55.9 kHz and the upper
 plate's settling before the strobe at ss_cold to 1.40 ns. It was not taken into this release,
 because its conversions, wake-up, power-down and model runs at ss_cold and ff_hot were not made.
+It stays in the history as the merge of the branch ``quant``, which the next commit ("Take the
+resized quantizer out again") reverts.
 The outer comparators also answer to how y splits between v1 and v2: a millivolt of v2 moves the
 lower threshold by about 8 mV, because the pair with the higher gate voltage takes more of the
 tail current. That is not fixed.
