@@ -89,7 +89,11 @@ bench. The middle comparator's offset on 2 v1 + 3 v2 reaches -46 mV at ff with e
 The outer thresholds' spacing leaves the range of 1 to 2 unit steps at sf and cold (2.08) and at
 fs and cold (0.96), where the lower comparator's offset moves against the middle one's. The three
 thresholds keep their order at every crossed corner. At ss, cold, with low passives the upper
-comparator had not decided 1 when the sweep ended at 230 mV, so that run gave no figure. These
+run gave no figure. A later review read that run again: the upper comparator had switched to 1 at
+about 90 mV, before its read window opened, and stayed there, so the bench never saw the edge that
+it waits for. The quantizer bench's windows and 10 ns steps can misread a threshold by 10 to 15 mV
+(``doc/design_review.rst``, R4-1 and R4-2), and every figure of this table from that bench carries
+that error. These
 misses are listed under ``crossed_corners`` in ``signoff/pending``. The converter itself was not
 run at the crossed corners.
 

@@ -148,12 +148,68 @@ with the capacitor bank extracted from its layout.
      - ``tests/test_ideal_loop.py`` reads 2.5 pF and 12 pF as 0 and 16383 at the unit of each corner;
        the logic bench once it exists
 
+Review of the threshold plates and the integrator ports
+-------------------------------------------------------
+
+The two changes that the first list below marks as not reviewed (the strobe driver with its
+threshold plates, and the integrators' AMP and SWIN ports) were then reviewed by a reader who had
+no part in them. The reader ran the phases, quantizer and stability benches at ss_cold and ff_hot,
+and probe decks with finer steps, but no conversion. Both circuits held in every case worked.
+The findings are in the bench that proves the thresholds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The quantizer bench sweeps 22 to 34 mV a strobe just before its middle and upper read
+       windows, so a threshold inside a jump reads as the window's first strobe. At ff_hot the
+       upper threshold reads 110.1 mV where a sweep at 0.2 ns steps finds 93 to 94 mV (a gap of
+       1.49 units, not 1.66), and at ss_cold with low passives the upper comparator switched at
+       about 90 mV, before its window, and the run printed nothing.
+     - medium
+     - Not fixed in this release. A bench that finds each threshold by successive approximation
+       on the node voltages, and refuses a comparator that never toggles or toggles out of order,
+       was built with the resized quantizer and is kept in the history (``doc/failures.rst``).
+     - ``quantizer_bench`` in ``signoff/pending``
+   * - R4-2
+     - The quantizer bench runs with 10 ns steps and the default truncation tolerance, which let
+       a latch decide wrongly: at ff_hot the upper comparator read 1 at 80 to 88 mV and 0 at 84 and
+       90 mV, against 0 up to 92 mV with 0.2 ns steps. Every threshold figure carries 10 to 15 mV.
+     - medium
+     - Not fixed in this release; the same successive-approximation bench runs at a tolerance of 1.
+     - ``quantizer_bench`` in ``signoff/pending``
+   * - R4-3
+     - The phases bench loads PHI2E with 20 fF, where the core hangs nine switches on it. With
+       their gates, the time from S2 opening to the plate moving falls from 7.6 to 5.4 ns at
+       ff_hot, still above the 2 ns row.
+     - low
+     - Not changed; the margin holds.
+     - ``phases.s2_open_to_plate_ns``
+
+Cases worked that found nothing: each copy is released (its PMOS gate at 90 %) 0.7 to 1.4 ns after
+PHI2E falls and 5.4 to 11.9 ns before its plate moves; the plate's step on a copy equals that on a
+copy released 30 ns earlier within 0.06 mV; every plate settles 2.2 to 3.0 ns before STROBED;
+the copy switches leave -2.2 to -3.0 mV on every copy, common to the three comparators; the outer
+copies drift against the middle one by at most 2.4 mV between the strobe and S1; COMP settles
+4.7 ns after STROBED at ff_hot, against 10.4 ns to S1; the three thresholds keep their order at
+3 sigma of mismatch (17.9 mV a comparator on 2 v1 + 3 v2, which leaves 0.41 unit at ss_cold, so
+the 0.5-unit margin of the project's own mismatch rows would not hold there at 3 sigma); AMP and
+SWIN are joined in the core and in every model deck; and the stability bench's operating-point
+fixture holds each OTA at balance (-0.76 and -0.45 mV at the virtual grounds at ff_hot) with loads
+that match the core.
+
 Changes made after the review
 -----------------------------
 
 These details of the plan changed during design, and two budgets grew. They are listed so that the
-next review can check them against the same cases. None of them has been reviewed by a reader who
-had no part in it.
+next review can check them against the same cases. Only the strobe driver and the integrators'
+ports have been reviewed since, as above.
 
 * The three comparators are strobed by a buffered copy of the phase generator's strobe, about
   10 ns later (``cdc_strobe_driver``), so they are strobed 20 ns after S2 opens and 14.5 ns before S1

@@ -100,40 +100,36 @@ glitch power and is a lower bound. Antenna diodes are the only cells allowed to 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/cdc.toml flow --out build/signoff/flow-2`` on
-an 8-core machine that was running other simulations at the same time. Two earlier runs, with
-pin access repeated in detailed routing, gave the same slack, routing, power, area and cell
-figures.
+The figures below come from the ``flow`` bench of ``signoff run signoff/cdc.toml`` in the CI run
+whose times the README gives, with the estimate's operands held until the last decision.
 
 ======================================= ============ ====================
 Row or figure                           Limit        Result
 ======================================= ============ ====================
-Setup slack (logic_setup_slack)         at least 0   496.96 ns, slow
-Hold slack (logic_hold_slack)           at least 0   0.107 ns, fast
+Setup slack (logic_setup_slack)         at least 0   496.93 ns, slow
+Hold slack (logic_hold_slack)           at least 0   0.181 ns, fast
 Routing violations                      0            0
 Slew, capacitance and fanout            0            0
-Power at typical, one conversion        0.3 uW       0.476 uW, not met
-Leakage at typical                                   0.008 uW
-Standard-cell area                                   17626 um2 (35 %)
-Cells                                                1624
-Run time                                             13.6 CPU-min, 8.9 min
+Power at typical, one conversion        0.3 uW       0.313 uW, not met
+Leakage at typical                                   0.010 uW
+Utilization                                          34 %
+Cells                                                1591
+Run time                                             10.5 CPU-min, 7.4 min
 ======================================= ============ ====================
 
 The setup slack is that of the outputs against their 0.5 us budget. The worst hold slack is the
 removal check of PD at the register of EXC_EN, the one register on the rising edge. The flow
-repairs hold to a margin of 0.1 ns, and it put a delay cell on START's path to the same register
-for that reason. Detailed routing took 4.1 minutes, global routing 2.0 minutes (1.9 of them in pin
-access) and synthesis 24 s.
+repairs hold to a margin of 0.1 ns. Most of the run time is routing.
 
 Known limits
 ------------
 
-The power at typical exceeds the architecture's budget of 0.3 uW for the logic. The code
+The power at typical exceeds the architecture's budget of 0.3 uW for the logic by 4 %. The code
 formation multiplies the cascade-of-integrators sum by a 23-bit constant in 64-bit arithmetic,
-which maps to most of the 191 full and 276 half adders of the netlist. Its operand changes on
-every fine packet, so the adder tree switches on every cycle although its result is used once per
-conversion. The flip-flops and the clock tree draw about another 0.18 uW.
+which maps to most of the netlist's full and half adders. Its operands are held at zero until the
+last decision, which took the logic from 0.476 to 0.313 uW. The flip-flops and the clock tree draw
+about 0.18 uW of the rest.
 
-A run takes about 9 minutes, longer than the few minutes aimed at. Most of it is routing, and
+A run takes about 7 to 9 minutes, longer than the few minutes aimed at. Most of it is routing, and
 the code formation makes up close to half of the cells. With the code formation replaced by the
-plain sum, synthesis gave 845 cells and 7536 um2 of cell area, against 1514 cells and 15474 um2.
+plain sum, synthesis gave 845 cells against 1514.

@@ -39,7 +39,7 @@ def main(run):
 
     # Plot the model's reading error and INL over 4 to 8 pF
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(sensor, error, linewidth=0.8)
+    axes.plot(sensor, error, ".", markersize=1.5)
     axes.set_xlabel("Sensor capacitance (pF)")
     axes.set_ylabel("Reading error (fF)")
     axes.set_title("Reading error, model at tt", fontsize=10)
@@ -47,7 +47,7 @@ def main(run):
     save(figure, "datasheet_error.png")
 
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(sensor, inl, linewidth=0.8)
+    axes.plot(sensor, inl, ".", markersize=1.5)
     axes.set_xlabel("Sensor capacitance (pF)")
     axes.set_ylabel("INL (fF)")
     axes.set_title("INL against the 4.0 to 8.0 pF line, model at tt", fontsize=10)

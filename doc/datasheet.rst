@@ -1,0 +1,212 @@
+organpressure-cdc datasheet
+===========================
+
+organpressure-cdc is a capacitance-to-digital converter macro for SKY130. It reads a floating
+capacitive pressure sensor of 4 to 8 pF, connected between its EXC and SNS pins, into a 14-bit
+code at 250 samples a second from a 20 kHz clock. Between conversions a power-down pin cuts its
+current to nanoamps. The converter is a two-step incremental ADC: a four-cycle successive-
+approximation coarse step finds the unit band of the sensor, and a second-order incremental
+conversion of the residue with a four-level quantizer follows, 80 clock cycles in all. A bank of
+16 unit capacitors of 0.42 pF, rotated by data weighted averaging, and a 7-unit baseline capacitor
+set the range.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA, VSSA
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - DVDD, DVSS
+     - supply
+     - logic supply, the same range
+   * - VREF
+     - input
+     - 1.8 V excitation reference
+   * - CLK
+     - input
+     - 20 kHz conversion clock, 50 % duty; phase 1 is CLK high
+   * - PD
+     - input
+     - power-down, active high
+   * - START
+     - input
+     - conversions run back to back while START is high
+   * - EXC
+     - output
+     - drive electrode of the sensor
+   * - SNS
+     - analog
+     - sense electrode of the sensor, held at VSSA potential
+   * - DOUT[13:0]
+     - output
+     - code of the last conversion
+   * - DRDY
+     - output
+     - one-cycle strobe that marks a new code
+
+Using the macro
+---------------
+
+Connect the sensor between EXC and SNS with as little capacitance from either lead to ground as
+the package allows. SNS is a virtual ground, so lead capacitance does not enter the reading, but
+each picofarad adds to the first amplifier's load.
+
+Reading a code
+~~~~~~~~~~~~~~
+
+A conversion starts on the first rising CLK edge that sees START high, and takes 80 clock cycles
+(4 ms). DRDY rises on the falling CLK edge one cycle after the conversion's last cycle, stays high
+for one clock period, and DOUT changes only on that edge. While START stays high the next
+conversion follows at once. A conversion that has started always finishes, even when START falls
+during it.
+
+The code stands for the sensor as
+
+    C = Coff + DOUT x Cu / 1024
+
+where ``Cu`` is the unit capacitor (0.42 pF at typical, x 1.13 and x 0.878 at the MIM corners)
+and ``Coff = 7 Cu``. One code step is ``Cu / 1024``, 0.41 fF with the nominal unit. DOUT is clamped to 0 and
+16383, and an input beyond either end of the bank reads exactly 0 or 16383. The reading is not
+trimmed: gain and offset errors of a few tens of femtofarads (table below) are meant to be
+calibrated with the sensor.
+
+Power-up, power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. At power-up, hold PD high for at least one whole CLK period, with CLK running, so that the
+   control logic resets on both clock edges.
+2. Release PD. The bias starts by itself and settles within 11 us.
+3. Raise START no earlier than 100 us after PD falls. The first conversion then lands within
+   2 fF of a conversion from a settled state.
+4. To power down, raise PD after DRDY. PD raised during a conversion aborts it without a DRDY.
+   In power-down the phase generator stops, every plate rests at VSSA, the bias and both
+   amplifiers are off, and the current from VDDA and VREF stays below 20 nA.
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 34 20 18
+
+   * - Parameter
+     - Result (tt / ss_cold / ff_hot)
+     - Specification
+     - Source and bench
+   * - Resolution
+     - 14 bits, one code step ``Cu / 1024`` (0.43 fF with the bank's extracted unit of 439.4 fF
+       at tt)
+     -
+     - design
+   * - Conversion time
+     - 80 clock cycles, 4 ms at 20 kHz (250 S/s)
+     -
+     - design
+   * - Reading error at 6.0 pF, untrimmed
+     - -6.9 / -6.2 / -8.2 fF; -25.5 to +12.8 fF over five mismatch seeds
+     - within 30 fF at tt, 60 fF at every corner
+     - schematic, ``convert``
+   * - Nonlinearity: 6.0 pF code against the 4.5 to 7.5 pF line
+     - 0.21 / 0.48 / 0.19 fF; at most 0.21 fF over five seeds
+     - at most 1 fF
+     - schematic, ``convert``
+   * - INL over 4 to 8 pF, against the 4.0 to 8.0 pF line
+     - 0.35 / 0.43 / 0.31 fF; 0.29 to 0.55 fF over five seeds at each corner
+     - at most 1 fF
+     - model, ``model``
+   * - Input-referred noise at 6 pF (estimate)
+     - 0.20 / 0.22 / 0.18 fF rms
+     - at most 0.5 fF (stretch 0.3 fF)
+     - model, ``model``
+   * - Model against transistors, 6.0 pF
+     - 0.86 / 0.00 / 0.76 fF
+     - at most 1 fF
+     - model and schematic, ``model``
+   * - Reading at 7.69 pF, untrimmed
+     - -7.1 / -7.0 / -8.7 fF
+     - within 60 fF
+     - schematic, ``wakeup``
+   * - Active power, VDDA and VREF, converting
+     - 2.65 / 2.21 / 3.60 uW
+     - at most 4 uW at tt (stretch 2 uW, not met)
+     - schematic, ``convert``
+   * - Logic power on DVDD, converting (zero-delay activity, a lower bound)
+     - 0.31 uW at tt
+     - 0.3 uW budget, not met
+     - routed netlist, ``flow``
+   * - Power-down current, VDDA and VREF, CLK running
+     - 6.4 nA at ff_hot
+     - at most 20 nA at ff_hot
+     - schematic, ``pd_current``
+   * - Wake-up: conversion 100 us after PD falls, against a settled one
+     - 0 / 0 / 0 fF
+     - at most 2 fF
+     - schematic, ``wakeup``
+   * - Bias start-up, from every node at ground
+     - 8.3 / 10.2 / 6.6 us
+     - at most 50 us
+     - schematic, ``startup``
+   * - Phase margin, first and second integrator
+     - 67.2 / 77.0 / 64.8 deg and 84.1 / 83.0 / 83.8 deg
+     - at least 55 deg
+     - schematic, ``stability``
+   * - Integrator swing about VMID in the fine step, v1 and v2
+     - 0.34 / 0.23 / 0.31 V and 0.11 / 0.13 / 0.11 V
+     - at most 0.35 V
+     - schematic, ``convert``
+   * - Middle comparator offset on 2 v1 + 3 v2
+     - -28.3 / +1.8 / -46.4 mV; -46.4 to -25.3 mV over five seeds
+     - within 20 mV, not met
+     - schematic, ``quantizer``
+   * - Logic setup and hold slack, slow and fast corners, 5 % derate
+     - 496.9 ns and 0.18 ns, no routing violation
+     - at least 0
+     - routed netlist, ``flow``
+
+Every figure comes from ``bash .ci/run`` on a clean clone, the run whose times the README gives, at the locked corners
+(tt 1.8 V 27 C; ss_cold 1.62 V 0 C with high resistors and capacitors; ff_hot 1.98 V 70 C with low
+ones) and, where marked, five fixed mismatch seeds at tt. *Schematic* figures simulate every
+block as transistors with estimated wire loads and the capacitor bank extracted from its layout.
+*Model* figures come from the behavioural model with its parameters taken from block runs at the
+same corner. The noise figure is an estimate: ngspice has no periodic noise analysis, so the
+model adds each amplifier's noise from ``.noise`` and the kT/C noise of each sampling.
+
+Typical curves
+--------------
+
+.. figure:: datasheet_error.png
+
+   Reading error over 4 to 8 pF at tt, from the model's sweep in steps of 0.01 Cu.
+
+.. figure:: datasheet_inl.png
+
+   INL against the line through the 4.0 and 8.0 pF codes at tt, from the same sweep.
+
+.. figure:: datasheet_supply.png
+
+   Current from VDDA and VREF, averaged over each clock cycle, through the wake-up bench at tt and
+   7.69 pF: a conversion, power-down, and a conversion 100 us after the enable.
+
+``scripts/plot_datasheet.py`` draws the three curves from a run folder of ``signoff run
+signoff/cdc.toml`` (``make datasheet``).
+
+Limits of this release
+----------------------
+
+The reading is untrimmed, and its gain and offset error (the table above) must be calibrated with
+the sensor. The following items are open in this release and listed in ``signoff/pending``:
+
+* The middle comparator's offset misses 20 mV at tt and ff_hot and over the mismatch seeds. The
+  conversion rows are met regardless, but a coarse band may land one unit off near a band edge.
+* The active power meets 4 uW but not the 2 uW stretch row, and the logic draws 0.31 uW against a
+  0.3 uW budget.
+* Crossed corners (for example fast process at 1.62 V and 70 C) were run with the short benches
+  only (``doc/crossed_corners.rst``), and the quantizer misses there as well.
+* Every block except the capacitor bank is simulated from its schematic with estimated wire loads.
+  No other layout is drawn yet.

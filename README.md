@@ -8,9 +8,11 @@ successive-approximation coarse step and then a second-order incremental convers
 80 clock cycles in all, with data weighted averaging rotating the units. The fine step's quantizer
 has four levels, so the CDAC takes `k - 1` to `k + 2` units in each fine packet.
 
-This is the second release. The whole macro is at transistor level and converts at every locked
+This is the third release. The whole macro is at transistor level and converts at every locked
 corner. The capacitor bank is drawn in Magic, and every bench that holds it simulates its
-extraction. Every other analog block is still a schematic.
+extraction. Every other analog block is a schematic. The control logic is SystemVerilog, checked by
+a self-checking bench around a real-number behavioural model of the analog core and taken through
+the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ```
             VREF                                     VDDA / VSSA
@@ -32,32 +34,42 @@ extraction. Every other analog block is still a schematic.
 
 The rows below come from `signoff run signoff/cdc.toml` in `bash .ci/run` on a clean clone, at the
 three locked corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C) and the five fixed
-seeds at tt, with every block as a schematic and the capacitor bank extracted from its layout. Rows
-held at tt alone are judged there only. The same run ends SIGNOFF OPEN, and
+seeds at tt, with every block as a schematic and the capacitor bank extracted from its layout
+(*schematic* below). Model figures come from the behavioural model with its parameters taken from
+block runs at the same corner and seed. Rows held at tt alone are judged there only. The run ends
+SIGNOFF OPEN, with the middle comparator's offset as its only open rows, and
 `signoff run signoff/cdc_capbank.toml` ends SIGNOFF PASS.
 
-| Row | Bench | Limit | Result | Status |
-|---|---|---|---|---|
-| Reading at 6.0 pF, typical (function_typ) | convert | within 30 fF | -6.9 fF at tt | met |
-| Reading at 6.0 pF, every corner (function) | convert | within 60 fF | -6.2 to -8.2 fF | met |
-| Nonlinearity, 6.0 pF against the 4.5 and 7.5 pF line | convert | at most 1 fF | 0.21 fF tt, 0.48 fF ss_cold, 0.19 fF ff_hot | met |
-| Nonlinearity with mismatch, 5 fixed seeds | convert | at most 1 fF | 0.21 fF worst | met |
-| Active power at tt | convert | at most 4 uW (stretch 2 uW) | 2.65 uW | met (stretch not met) |
-| Wake-up, conversion 100 us after enable | wakeup | at most 2 fF | 0 fF at every corner | met |
-| Power-down current at ff_hot | pd_current | at most 20 nA | 6.4 nA | met |
-| Phase margin, first integrator | stability | at least 55 deg | 64.8 deg worst (ff_hot) | met |
-| Phase margin, second integrator | stability | at least 55 deg | 83.0 deg worst (ss_cold) | met |
-| Bias start-up from zero | startup | at most 50 us | 10.2 us worst (ss_cold) | met |
-| Noise, INL, model agreement | model | | the model is not built yet | open |
-| Logic bench, reset test, slack, routing | logic, flow | | not built yet | open |
+| Row | Bench | Limit | Result | Source | Status |
+|---|---|---|---|---|---|
+| Reading at 6.0 pF, typical (function_typ) | convert | within 30 fF | -6.9 fF at tt | schematic | met |
+| Reading at 6.0 pF, every corner (function) | convert | within 60 fF | -6.2 to -8.2 fF | schematic | met |
+| Nonlinearity, 6.0 pF against the 4.5 and 7.5 pF line | convert | at most 1 fF | 0.21 fF tt, 0.48 fF ss_cold, 0.19 fF ff_hot | schematic | met |
+| Nonlinearity with mismatch, 5 fixed seeds | convert | at most 1 fF | 0.21 fF worst | schematic | met |
+| Active power at tt | convert | at most 4 uW (stretch 2 uW) | 2.65 uW | schematic | met (stretch not met) |
+| Wake-up, conversion 100 us after enable | wakeup | at most 2 fF | 0 fF at every corner | schematic | met |
+| Power-down current at ff_hot | pd_current | at most 20 nA | 6.4 nA | schematic | met |
+| Phase margin, first integrator | stability | at least 55 deg | 64.8 deg worst (ff_hot) | schematic | met |
+| Phase margin, second integrator | stability | at least 55 deg | 83.0 deg worst (ss_cold) | schematic | met |
+| Bias start-up from zero | startup | at most 50 us | 10.2 us worst (ss_cold) | schematic | met |
+| Noise at 6 pF, estimate from .noise and kT/C | model | at most 0.5 fF (stretch 0.3 fF) | 0.22 fF worst (ss_cold) | model | met (stretch met) |
+| INL over 4 to 8 pF, 5 seeds at each corner | model | at most 1 fF | 0.55 fF worst (ss_cold) | model | met |
+| Model against transistors at 6.0 pF | model | at most 1 fF | 0.86 fF worst (tt) | model and schematic | met |
+| Logic bench, failed checks | logic | 0 | 0 | Icarus around the model | met |
+| Reset test, unknown outputs | logic | 0 | 0 | Icarus | met |
+| Setup slack, slow and fast, 5 % derate | flow | at least 0 | 496.9 ns | routed netlist | met |
+| Hold slack, slow and fast, 5 % derate | flow | at least 0 | 0.18 ns | routed netlist | met |
+| Routing violations | flow | 0 | 0 | routed layout | met |
 
 The project's own rows, from the same runs:
 
 | Row | Bench | Limit | Result | Status |
 |---|---|---|---|---|
+| Slew, capacitance and fanout of the routed logic | flow | 0 | 0 | met |
 | First integrator swing about VMID | convert | at most 0.35 V | 0.34 V worst (tt) | met |
 | Second integrator swing about VMID | convert | at most 0.35 V | 0.13 V worst (ss_cold) | met |
-| Reading at 7.69 pF, after large resets | large_reset | within 60 fF | -8.7 fF worst (ff_hot) | met |
+| Reading at 7.69 pF, after large resets | wakeup | within 60 fF | -8.7 fF worst (ff_hot) | met |
+| First amplifier's bias current after start-up | startup | 15 to 50 nA | 22.8 to 36.6 nA | met |
 | Upper and lower threshold about the middle one | quantizer | 1 to 2 unit steps | 1.21 to 1.89 | met |
 | The same with mismatch, 5 fixed seeds | quantizer | 0.5 to 2.5 unit steps | 0.71 to 1.89 | met |
 | Middle comparator offset on 2 v1 + 3 v2 | quantizer | within 20 mV | -28.3 mV tt, +1.8 mV ss_cold, -46.4 mV ff_hot | not met at tt and ff_hot |
@@ -72,7 +84,17 @@ At tt the conversions read codes 3303, 6797 and 10292 for 4.5, 6.0 and 7.5 pF, w
 3, 6 and 10. The readings sit 6 to 9 fF low at every corner, which is a gain and offset error that
 the untrimmed rows allow. The unit and the baseline of every reading are the bank's own, read from
 the netlist that runs, so the extracted wiring between each bottom plate and the sense node (about
-19 fF a unit) counts as part of the unit.
+19 fF a unit) counts as part of the unit. The routed logic draws 0.31 uW at tt (`flow`, from a
+zero-delay gate-level conversion), against the 0.3 uW that the plan gives it.
+
+Four planted faults, each a patch that signoff applies to a copy, are caught in the same CI run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `capbank_via_on_neighbour` | a unit's bottom plate joined to its neighbour's route in the bank's layout script | LVS of `signoff/cdc_capbank.toml` |
+| `bias_kick_on_nb` | the bias start-up transistor's drain on the wrong gate line, so the bias never starts | bias_startup (90 us) |
+| `cint2_at_cs2_size` | the second integrator's capacitor drawn at the size of its sampling capacitor | inl, through the model's block runs |
+| `dwa_pointer_lags` | the DWA pointer advanced by the previous packet's units | logic_bench |
 
 The control logic was also run in Icarus around ideal integrators (`tests/test_ideal_loop.py`),
 at the unit of each locked corner, over 4 to 8 pF in steps of 1/300 pF, rounding included:
@@ -85,20 +107,28 @@ at the unit of each locked corner, over 4 to 8 pF in steps of 1/300 pF, rounding
 
 ## Simulation time
 
-One conversion (4.3 ms of simulated time) took 4 min 49 s of CPU on one ngspice thread at tt,
-with the machine otherwise nearly idle (an 8-core 2.0 GHz machine), against the 2 minutes planned.
-In CI, with eight runs side by side, each conversion took 5.2 to 6.4 CPU-minutes (the `cpu_min_*`
-figures that `convert` and `large_reset` print). The decks use KLU, device bypass and steps of up
-to 5 us.
-Looser truncation tolerances were faster but let a comparator latch decide within one time step,
-which gave wrong decisions (`doc/failures.rst`), so they are not used.
+One conversion (4.3 ms of simulated time) takes 7.6 to 8.3 CPU-minutes on one ngspice thread at tt
+on this release's machine (an 8-core 2.0 GHz machine) with a few other runs beside it
+(`signoff sim signoff/cdc.toml convert --corner tt`), and 9.0 to 10.4 CPU-minutes in CI with every
+core busy (the `cpu_min_*` figures of `convert`). The second release's machine ran the same deck in
+4 min 49 s. The plan asks for 2 minutes. The decks use KLU, device bypass and steps of up to 5 us.
+About 340 of each clock cycle's 420 time points fall in the 200 ns after its two edges, and every
+looser solver setting that was tried either let a latched comparator flip or saved at most 7 %
+(`doc/failures.rst`), so the time is listed as open.
 
 Each run of a command bench converts one input at a time, so CI never runs more ngspice processes
-than `signoff` hands out cores. A `convert` run holds three conversions and took 18 minutes in CI,
-and a `wakeup` run 11 minutes. That is within signoff's 30-minute time-out here but not within half
-of it, and a `convert` run would time out on a machine 2.5 times slower. `bash .ci/run` on a clean
-clone took 29 min 16 s on 8 cores (204 CPU-minutes), of which 1704 s were the rows of
-`signoff run signoff/cdc.toml` and about 30 s the drawn bank's own run.
+than `signoff` hands out cores. A `convert` run holds three conversions and took 43 minutes in CI,
+with runs outside CI sharing the machine, and a `wakeup` run, with two conversions and a
+power-down, 21 minutes. `convert` therefore sets a time-out of 180 minutes, `wakeup` 150 and the
+model bench, whose plain runs hold one conversion and took 11 minutes, 60, so that on a machine
+2.5 times slower each run stays within half of its time-out when it has a core of its own.
+
+`bash .ci/run` on a clean clone took 75 min 10 s on 8 cores. Of that, the rows of
+`signoff run signoff/cdc.toml` took 3897 s, its three planted faults 526 s, the tests 55 s and the
+drawn bank's own run about 30 s. For about the first 45 minutes three to six simulations outside CI
+shared the machine. The time is over the 30 minutes that CI aims at, mostly because a conversion
+takes about twice as long on this machine as on the second release's, and it is listed as open.
+On a machine with 2 cores it would take about four times as long, past CI's 120 minutes.
 
 Every open item, with its reason, is listed in `signoff/pending`.
 
@@ -121,33 +151,38 @@ the bank reads exactly 0 or 16383.
 
 A conversion that has started always finishes, including its last strobe, DOUT and DRDY, even when
 START falls during it. DRDY rises one clock cycle after the conversion's 80th cycle. Raise PD only
-after DRDY. Hold PD high across at least one falling CLK edge at power-up, so the control logic
-resets.
+after DRDY. At power-up, hold PD high for at least one whole CLK period, so that the control logic
+resets on both clock edges, and start the first conversion 100 us or more after PD falls. The
+datasheet gives the whole sequence.
 
 ## Building and testing
 
 The project needs these tools, which the machine image carries: `signoff`, the project's sign-off
-command, ngspice 45 with `d_cosim`, xschem, Icarus Verilog, Magic, Netgen, KLayout and the sky130A
-PDK under `$PDK_ROOT`. `signoff` judges every row of the specification. Only its last line SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+command, ngspice 45 with `d_cosim`, xschem, Icarus Verilog, Magic, Netgen, KLayout, Yosys,
+OpenROAD with the OpenROAD-flow-scripts flow in `$FLOW_HOME`, and the sky130A PDK under
+`$PDK_ROOT`. `signoff` judges every row of the specification. Only its last line SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The datasheet's
+plots also need matplotlib, which `.ci/run` does not install because CI does not draw them.
 
 To run the main job, a conversion at 4.5, 6.0 and 7.5 pF at the typical corner that prints each
 code:
 
     make convert
 
-To draw the capacitor bank (`build/layout/cdc_capbank.gds`) and redraw its picture:
+Other targets:
 
-    make layout picture
+| Target | What it does |
+|---|---|
+| `make layout picture` | draws the capacitor bank (`build/layout/cdc_capbank.gds`) and redraws its picture |
+| `make flow` | takes the control logic through the OpenROAD flow into `build/flow` (`doc/logic_flow.rst`) |
+| `make datasheet` | draws the datasheet's curves from the last `signoff run signoff/cdc.toml` |
+| `make crossed` | runs the short benches at ten crossed corners, outside CI (`doc/crossed_corners.rst`) |
 
 To pass the tests (it installs what it uses, netlists every schematic, draws the bank, compiles the
-logic, runs the tests of the measurement scripts, the logic and the ideal loop, then `signoff run`
-on `signoff/cdc_capbank.toml` and `signoff/cdc.toml`):
+logic, runs the tests of the measurement scripts, the logic, the model and the ideal loop, then
+`signoff run` on `signoff/cdc_capbank.toml` and `signoff/cdc.toml`):
 
     bash .ci/run
-
-The short benches at ten crossed corners of process, supply, temperature and passives run outside
-CI with `make crossed` (`doc/crossed_corners.rst`).
 
 | Path | Contents |
 |---|---|
@@ -155,10 +190,11 @@ CI with `make crossed` (`doc/crossed_corners.rst`).
 | `spice/` | hand-written levels: integrators, quantizer, front end, analog core |
 | `layout/` | the Magic script that draws the capacitor bank, and its picture script |
 | `rtl/` | conversion control in SystemVerilog |
-| `model/` | real-valued ideal loop of the analog core, the start of the behavioural model |
-| `benches/` | ngspice testbenches, sensor model and the logic's bridges |
-| `scripts/` | measurement scripts run by the command benches, the estimate's fit, the crossed corners |
+| `model/` | the behavioural model of the analog core, and the ideal loop |
+| `flow/` | the logic's OpenROAD configuration, constraints and timing and power scripts |
+| `benches/` | ngspice and Icarus testbenches, sensor model and the logic's bridges |
+| `scripts/` | the command benches' scripts, the estimate's fit, the crossed corners and the datasheet's plots |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `corners/` | the crossed corners, kept out of CI |
-| `tests/` | tests of the measurement scripts, netlist ports, the logic and the ideal loop; test cases and the layout fault |
-| `doc/` | design review table, design failures, crossed corners and the bank's picture |
+| `tests/` | tests of the scripts, netlist ports, the logic, the model and the ideal loop; test cases and planted faults |
+| `doc/` | datasheet, model, logic bench, logic flow, design review, design failures, crossed corners, pictures |
