@@ -8,7 +8,8 @@ successive-approximation coarse step and then a second-order incremental convers
 80 clock cycles in all, with data weighted averaging rotating the units. The fine step's quantizer
 has four levels, so the CDAC takes `k - 1` to `k + 2` units in each fine packet.
 
-This is the third release. The whole macro is at transistor level and converts at every locked
+Every part of the third release is built, and the items that are still open are listed in
+`signoff/pending`. The whole macro is at transistor level and converts at every locked
 corner. The capacitor bank is drawn in Magic, and every bench that holds it simulates its
 extraction. Every other analog block is a schematic. The control logic is SystemVerilog, checked by
 a self-checking bench around a real-number behavioural model of the analog core and taken through
