@@ -42,7 +42,11 @@ def write_deck(folder, body, parameters):
 
 def simulate(folder, body, parameters):
     """Run one deck on one ngspice thread and return its values."""
-    deck = write_deck(folder, body, parameters)
+    return run_deck(folder, body, write_deck(folder, body, parameters))
+
+
+def run_deck(folder, body, deck):
+    """Run a written deck on one ngspice thread and return its values."""
     print(f"{body}: running in {folder}", flush=True)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)

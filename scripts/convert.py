@@ -15,11 +15,10 @@ SENSORS = {"4p5": 4.5e-12, "6p0": 6.0e-12, "7p5": 7.5e-12}
 
 def main():
     vdd, vref, dvdd, base = cdc_run.corner()
-    sensors = SENSORS
 
     # Run the conversions one after another, so a run never holds more than one ngspice process
     logs, minutes = {}, {}
-    for name, cx in sensors.items():
+    for name, cx in SENSORS.items():
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         logs[name] = cdc_run.simulate(base / f"cx{name}", "conversion.spice", {"cx": repr(cx)})
         minutes[name] = measure.cpu_minutes(before, resource.getrusage(resource.RUSAGE_CHILDREN))
@@ -29,10 +28,10 @@ def main():
         code = measure.code_of(values, dvdd / 2)
         unit, baseline = measure.require(values, "cu_f", "coff_f")
         reading = measure.capacitance(code, unit, baseline)
-        points.append((sensors[name], reading))
+        points.append((SENSORS[name], reading))
         print(f"code_{name} = {code}")
         print(f"band_{name} = {measure.band_of(values, dvdd / 2)}")
-        print(f"error_{name}_ff = {(reading - sensors[name]) * 1e15:.4f}")
+        print(f"error_{name}_ff = {(reading - SENSORS[name]) * 1e15:.4f}")
         print(f"cpu_min_{name} = {minutes[name]:.2f}")
 
         supply, reference = measure.require(values, "i_vdda", "i_vref")

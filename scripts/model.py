@@ -17,7 +17,7 @@ import cdc_run  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["benches/model_sweep.sv", "model/cdc_model.sv", "rtl/cdc_ctrl.sv"]
 UNITS = 16
-CODES_PER_UNIT = 1024
+CODES_PER_UNIT = measure.CODES_PER_UNIT
 
 # The sensor that the capacitance deck puts on the sense node
 DECK_SENSOR = 6e-12
@@ -228,12 +228,7 @@ def simulate_packets(folder, sensor):
     if PACKET_MARKER not in text:
         raise measure.MeasureError(f"the packet deck has no line '{PACKET_MARKER}'")
     deck.write_text(text.replace(PACKET_MARKER + "\n", PACKET_MARKER + "\n" + terms, 1))
-    print(f"model_packet.sp: running in {folder}", flush=True)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise measure.MeasureError(f"ngspice exited with {done.returncode}; see {folder}/run.log")
-    return measure.read_log(done.stdout + done.stderr)
+    return cdc_run.run_deck(folder, "model_packet.sp", deck)
 
 
 def run_model(folder, image, arguments, inputs, noise=False):

@@ -30,7 +30,10 @@ def main():
     print(f"error_7p69_ff = {(measure.capacitance(reference, unit, baseline) - SENSOR) * 1e15:.4f}")
 
     # Average the supply currents over each clock cycle for the datasheet
-    times, (supply, reference_current) = measure.read_columns((base / "wakeup" / "supply.txt").read_text(), 2)
+    supply_file = base / "wakeup" / "supply.txt"
+    if not supply_file.is_file():
+        raise measure.MeasureError(f"{supply_file} is missing")
+    times, (supply, reference_current) = measure.read_columns(supply_file.read_text(), 2)
     supply_means = measure.cycle_means(times, supply, PERIOD)
     reference_means = measure.cycle_means(times, reference_current, PERIOD)
     with open(base / "supply.csv", "w") as table:
