@@ -20,10 +20,10 @@ vip ip 0 0.71
 xcl vdda 0 ip in ip in strobed coml cdc_comparator
 xcm vdda 0 ip in ip in strobed compm cdc_comparator
 xch vdda 0 ip in ip in strobed comph cdc_comparator
-xkh refh plateh sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xkl refl platel sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-crefh refh 0 0.2p
-crefl refl 0 0.2p
+xkh refh plateh sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1 m=1
+xkl refl platel sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1 m=1
+xrefh refh 0 sky130_fd_pr__cap_mim_m3_1 W=19.7 L=19.7 MF=1 m=1
+xrefl refl 0 sky130_fd_pr__cap_mim_m3_1 W=19.7 L=19.7 MF=1 m=1
 cwsd strobed 0 50f
 c6 r1 0 10f
 .tran 10n 120u

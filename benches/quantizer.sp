@@ -3,45 +3,56 @@ quantizer thresholds with all three comparators on modelled integrator outputs
 vdd vdda 0 {vdd}
 vmid vmid 0 0.7
 
-* Clock at 1 MHz so that one run holds a hundred strobes. Every sampled copy settles within a few
-* ns, so the phases keep their order and the copies their levels at this rate.
-vclk clksrc 0 pulse(0 {vdd} 1u 5n 5n 495n 1u)
+* clock at 500 kHz, one strobe a cycle
+vclk clksrc 0 pulse(0 {vdd} 2u 5n 5n 995n 2u)
 rclk clksrc clk 1k
 vpd pd 0 pwl(0 {vdd} 0.7u {vdd} 0.72u 0)
 vnr rst 0 0
 xphases vdda 0 clk pd rst rst phi1 phi2e phi2 phi1p strobe r1 r1b r2 r2b cdc_phases
 
-* y = 2 (v1 - vmid) + 3 (v2 - vmid), swept upwards through v1 alone: 3 mV a strobe across each
-* threshold and about 20 mV a strobe between them
-vy y 0 pwl(0 -0.3 5u -0.3 8u -0.26 46u -0.146 49u -0.045 79u 0.045 82u 0.11 112u 0.2 114u 0.23 116u 0.23)
-bv1 v1src 0 v=0.7+v(y)/2
-vv2 v2src 0 0.7
-
-* Integrator outputs as the strobe sees them: 0.36 pF each, recovering through the amplifier. A
-* converter transient at tt shows each output kicked as hard as its 0.12 pF copies, three times over.
+* Integrator outputs as the strobe sees them. Besides the quantizer's own load, each output
+* presents about 0.35 pF in a converter transient (the amplifier, the integration capacitor behind
+* it and the wiring), and the amplifier restores it over a few hundred ns, long after a decision.
+* The 100 kOhm sources do the same on the 2.4 pF, and about 1 mV of each kick is left at the next
+* strobe. y is read on the nodes, so that residue does not enter the thresholds. v1 carries y and
+* v2 sits at VMID.
 rv1 v1src v1 100k
-cv1 v1 0 0.36p
+cv1 v1 0 0.35p
 rv2 v2src v2 100k
-cv2 v2 0 0.36p
+cv2 v2 0 0.35p
+vv2 v2src 0 0.7
+bv1 v1src 0 v=0.7+v(y)/2
+
+* Search y = 2 (v1 - vmid) + 3 (v2 - vmid) by successive approximation, ten strobes a comparator:
+* the middle one from 0 in cycles 1 to 10, then the lower one from 140 mV below the middle
+* threshold in cycles 11 to 20, then the upper one from 140 mV above it in cycles 21 to 30.
+* After each decision y steps 300 ns into the cycle towards the threshold, by 64 mV halving
+* every cycle down to 1 mV.
+vstep step 0 pulse(0 1 2.3u 5n 5n 40n 2u)
+vlow low 0 pwl(0 0 22.4u 0 22.41u 1)
+vhigh high 0 pwl(0 0 42.4u 0 42.41u 1)
+bacm 0 accm i=1p*v(step)/45n*u(time-3u)*(1-v(low))*max(64m*pow(0.5, floor((time-4u)/2u)), 1m)*(1-2*v(compm)/{vdd})
+bacl 0 accl i=1p*v(step)/45n*v(low)*(1-v(high))*max(64m*pow(0.5, floor((time-24u)/2u)), 1m)*(1-2*v(coml)/{vdd})
+bach 0 acch i=1p*v(step)/45n*v(high)*max(64m*pow(0.5, floor((time-44u)/2u)), 1m)*(1-2*v(comph)/{vdd})
+cacm accm 0 1p
+cacl accl 0 1p
+cach acch 0 1p
+racm accm 0 1e12
+racl accl 0 1e12
+rach acch 0 1e12
+by y 0 v=v(accm)+v(low)*(1-v(high))*(v(accl)-140m)+v(high)*(v(acch)+140m)
 
 xquant vdda 0 vmid v1 v2 phi2e strobe coml compm comph cdc_quantizer
 cl coml 0 20f
 cm compm 0 20f
 ch comph 0 20f
 
-.tran 10n 116u
-.save v(y) v(coml) v(compm) v(comph)
+* The logic's bridges hold a converter run at a truncation tolerance of 1, and so does this bench:
+* with the default, steps across the strobe moved the middle threshold by 9 mV.
+.option trtol=1
+.tran 10n 62.6u
+.save v(vdda) v(v1) v(v2) v(vmid) v(coml) v(compm) v(comph)
+.csparam unit_step={vref*14.35*14.35/(63.1*63.1)}
 
-* y at each comparator's first decision of 1; the threshold lies half a step below
-.meas tran low_read find v(y) when v(coml)={vdd/2} rise=1 td=8u
-.meas tran mid_read find v(y) when v(compm)={vdd/2} rise=1 td=49u
-.meas tran high_read find v(y) when v(comph)={vdd/2} rise=1 td=82u
-
-* one unit's step on v1, VREF Cu / Cint1 from the MIM areas
-.param unit_step={vref*14.35*14.35/(63.1*63.1)}
-.meas tran offset_mid_mv param='(mid_read-1.5m)*1000'
-.meas tran threshold_low_mv param='(low_read-1.5m)*1000'
-.meas tran threshold_high_mv param='(high_read-1.5m)*1000'
-.meas tran lower_gap_units param='(mid_read-low_read)/unit_step'
-.meas tran upper_gap_units param='(high_read-mid_read)/unit_step'
+.include quantizer_thresholds.spice
 .end

@@ -11,9 +11,9 @@ von on 0 {vdd}
 voff off 0 0
 
 * Each chain is the converter's analog path frozen in one configuration: the bias, the front end with
-* the sensor, both integrators and three comparators with the strobe low. Every loop is broken between
-* the OTA output (AMP) and the series switch (SWIN), where vprobe carries the voltage injection and
-* iprobe the current injection (Tian's method).
+* the sensor, both integrators and the quantizer with its loads, strobe low. Every loop is broken
+* between the OTA output (AMP) and the series switch (SWIN), where vprobe carries the voltage
+* injection and iprobe the current injection (Tian's method).
 * In reset the series switch is open and VG is shorted to VSSA, so there is no loop to check.
 * The unit plates sit on VSSA. With every unit on VREF instead, the margins at tt move by under 0.1 deg.
 * A 1e9 H path from each output to its VG, offset by VMID, sets the operating point and is open
@@ -32,9 +32,7 @@ iprobe1_i 0 amp1_i dc 0 ac 0
 xint2_i vdda 0 v1_i v2_i vmid_i ib2_i pd off on off on amp2_i swin2_i cdc_int2
 vprobe2_i amp2_i swin2_i dc 0 ac 0
 iprobe2_i 0 amp2_i dc 0 ac 0
-xcompa_i vdda 0 v1_i vmid_i v2_i vmid_i off compa_i cdc_comparator
-xcompb_i vdda 0 v1_i vmid_i v2_i vmid_i off compb_i cdc_comparator
-xcompc_i vdda 0 v1_i vmid_i v2_i vmid_i off compc_i cdc_comparator
+xquant_i vdda 0 vmid_i v1_i v2_i on off coml_i compm_i comph_i cdc_quantizer
 ldc1_i v1_i dc1_i 1e9
 edc1_i dc1_i vg1_i vmid_i 0 1
 ldc2_i v2_i dc2_i 1e9
@@ -53,9 +51,7 @@ iprobe1_n 0 amp1_n dc 0 ac 0
 xint2_n vdda 0 v1_n v2_n vmid_n ib2_n pd off on off on amp2_n swin2_n cdc_int2
 vprobe2_n amp2_n swin2_n dc 0 ac 0
 iprobe2_n 0 amp2_n dc 0 ac 0
-xcompa_n vdda 0 v1_n vmid_n v2_n vmid_n off compa_n cdc_comparator
-xcompb_n vdda 0 v1_n vmid_n v2_n vmid_n off compb_n cdc_comparator
-xcompc_n vdda 0 v1_n vmid_n v2_n vmid_n off compc_n cdc_comparator
+xquant_n vdda 0 vmid_n v1_n v2_n on off coml_n compm_n comph_n cdc_quantizer
 ldc1_n v1_n dc1_n 1e9
 edc1_n dc1_n vg1_n vmid_n 0 1
 ldc2_n v2_n dc2_n 1e9
@@ -74,9 +70,7 @@ iprobe1_h 0 amp1_h dc 0 ac 0
 xint2_h vdda 0 v1_h v2_h vmid_h ib2_h pd on off off on amp2_h swin2_h cdc_int2
 vprobe2_h amp2_h swin2_h dc 0 ac 0
 iprobe2_h 0 amp2_h dc 0 ac 0
-xcompa_h vdda 0 v1_h vmid_h v2_h vmid_h off compa_h cdc_comparator
-xcompb_h vdda 0 v1_h vmid_h v2_h vmid_h off compb_h cdc_comparator
-xcompc_h vdda 0 v1_h vmid_h v2_h vmid_h off compc_h cdc_comparator
+xquant_h vdda 0 vmid_h v1_h v2_h off off coml_h compm_h comph_h cdc_quantizer
 ldc1_h v1_h dc1_h 1e9
 edc1_h dc1_h vg1_h vmid_h 0 1
 ldc2_h v2_h dc2_h 1e9

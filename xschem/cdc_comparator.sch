@@ -21,56 +21,56 @@ C {lab_pin.sym} 180 0 0 0 {name=l_M1_g lab=STROBE}
 C {lab_pin.sym} 220 30 0 1 {name=l_M1_s lab=VSSA}
 C {lab_pin.sym} 220 0 0 1 {name=l_M1_b lab=VSSA}
 T {tail switch, L=0.5 against power-down leakage} 260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 150 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 150 0 0 {name=M2 L=0.5 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 120 0 1 {name=l_M2_d lab=XL}
 C {lab_pin.sym} 180 150 0 0 {name=l_M2_g lab=INP1}
 C {lab_pin.sym} 220 180 0 1 {name=l_M2_s lab=TAIL}
 C {lab_pin.sym} 220 150 0 1 {name=l_M2_b lab=VSSA}
-T {v1 pair, weight 2. 2 um2 gives about 5 mV sigma, and a small gate keeps the strobe kickback on v1 to a few mV} 260 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 150 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {v1 pair, weight 2. 8 um2 a device holds the offset near 5 mV sigma on 2 v1 + 3 v2 (2 um2 gave about 15 mV). Its larger kick is absorbed by the quantizer's loads and copies} 260 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 150 0 0 {name=M3 L=0.5 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 120 0 1 {name=l_M3_d lab=XR}
 C {lab_pin.sym} 580 150 0 0 {name=l_M3_g lab=INN1}
 C {lab_pin.sym} 620 180 0 1 {name=l_M3_s lab=TAIL}
 C {lab_pin.sym} 620 150 0 1 {name=l_M3_b lab=VSSA}
 T {as M2} 660 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M4 L=0.5 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M4 L=0.5 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 270 0 1 {name=l_M4_d lab=XL}
 C {lab_pin.sym} 180 300 0 0 {name=l_M4_g lab=INP2}
 C {lab_pin.sym} 220 330 0 1 {name=l_M4_s lab=TAIL}
 C {lab_pin.sym} 220 300 0 1 {name=l_M4_b lab=VSSA}
 T {v2 pair, weight 3 by width} 260 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=M5 L=0.5 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=M5 L=0.5 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 270 0 1 {name=l_M5_d lab=XR}
 C {lab_pin.sym} 580 300 0 0 {name=l_M5_g lab=INN2}
 C {lab_pin.sym} 620 330 0 1 {name=l_M5_s lab=TAIL}
 C {lab_pin.sym} 620 300 0 1 {name=l_M5_b lab=VSSA}
 T {as M4} 660 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 450 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 450 0 0 {name=M6 L=0.6 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 420 0 1 {name=l_M6_d lab=OUTL}
 C {lab_pin.sym} 180 450 0 0 {name=l_M6_g lab=OUTR}
 C {lab_pin.sym} 220 480 0 1 {name=l_M6_s lab=XL}
 C {lab_pin.sym} 220 450 0 1 {name=l_M6_b lab=VSSA}
-T {latch, minimum L for speed} 260 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {latch, 2.4 um2 a device. At minimum size its mismatch alone moved the offset by up to 20 mV} 260 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=M7 L=0.6 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 420 0 1 {name=l_M7_d lab=OUTR}
 C {lab_pin.sym} 580 450 0 0 {name=l_M7_g lab=OUTL}
 C {lab_pin.sym} 620 480 0 1 {name=l_M7_s lab=XR}
 C {lab_pin.sym} 620 450 0 1 {name=l_M7_b lab=VSSA}
 T {as M6} 660 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M8 L=0.6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 630 0 1 {name=l_M8_d lab=OUTL}
 C {lab_pin.sym} 180 600 0 0 {name=l_M8_g lab=OUTR}
 C {lab_pin.sym} 220 570 0 1 {name=l_M8_s lab=VDDA}
 C {lab_pin.sym} 220 600 0 1 {name=l_M8_b lab=VDDA}
 T {latch pull-up} 260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M9 L=0.6 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 630 0 1 {name=l_M9_d lab=OUTR}
 C {lab_pin.sym} 580 600 0 0 {name=l_M9_g lab=OUTL}
