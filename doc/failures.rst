@@ -325,6 +325,52 @@ setting that keeps every decision right saves more than about 7 %, so the adopte
 The 7.69 pF reading was moved into the wake-up bench, whose reference conversion starts from the
 same settled state, which saves one conversion at each corner.
 
+Truncation tolerance against the coarse search
+-----------------------------------------------
+
+The truncation tolerance that ngspice uses once the logic's bridges are in the circuit was swept
+again on the third release's circuit, over whole conversions at 6.0 pF and tt. The six runs shared
+the machine, so their CPU times compare with each other only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tolerance
+     - CPU time
+     - Time points
+     - Code
+   * - 1 (adopted)
+     - 493 s
+     - 50 631
+     - 6797
+   * - 2
+     - 413 s
+     - 36 362
+     - 6797
+   * - 3
+     - 360 s
+     - 29 946
+     - 6797
+   * - 4
+     - 334 s
+     - 25 313
+     - 6798
+   * - 5
+     - 293 s
+     - 22 396
+     - 7194
+   * - 7
+     - 256 s
+     - 18 838
+     - 7194
+
+From a tolerance of 5 the second coarse decision reads 010. At that edge the phase generator's
+events came about 20 ns earlier than in the run at a tolerance of 3, and the comparators decided
+while v1 was still moving. The coarse search then went astray and v1 ran down
+to 0.14 V. At 4 one fine decision differs and the code moves by one. A tolerance of 3 saves about a
+quarter and keeps the code, one step short of a wrong one, which is too little margin to take for
+every corner and seed. The benches keep a tolerance of 1.
+
 Start-up bench passed a bias that never started
 -----------------------------------------------
 

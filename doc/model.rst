@@ -120,7 +120,7 @@ gain, no offset and no noise.
      - ``.noise``, fitted as ``S_white + K / f`` from 10 Hz to 10 kHz
    * - ``compl_threshold``, ``compm_threshold``, ``comph_threshold``
      - -1.5, 0, +1.5 unit steps of ``v1`` at 1.8 V
-     - threshold run of the quantizer
+     - the quantizer bench's search
    * - ``vmid``, ``headroom``
      - 0.7 V, 0.1 V
      - VMID from the bias cell
@@ -150,9 +150,9 @@ its run, on the netlist that signoff hands it, so the bank is the extracted one 
      - the front end, both integrators, the bias and the phase generator for seven packets, with
        seven units against a sensor that matches them and the baseline: the charge each packet leaves
        and the first integrator's virtual ground
-   * - ``benches/model_quantizer.sp``
-     - the quantizer bench's circuit, read in one ramp of 10 mV a strobe from -270 to +200 mV
-       on ``y``
+   * - ``benches/quantizer.sp``
+     - the quantizer bench itself, which finds each threshold on ``y`` by successive approximation
+       to within 1 mV
 
 It then builds the model with ``benches/model_sweep.sv``, which converts a list of inputs, and prints:
 

@@ -22,9 +22,14 @@ def write_deck(folder, body, parameters):
     (folder / "logic.spice").write_text(logic)
 
     text = (ROOT / "benches" / body).read_text()
+
+    # Keep a bench's own title line as a comment below the run's title
+    if not text.startswith("*"):
+        text = "* " + text
     text = text.replace(".include ../spice/", f".include {ROOT}/spice/")
     text = text.replace(".include sensor.spice", f".include {ROOT}/benches/sensor.spice")
     text = text.replace(".include logic.spice", f".include {folder}/logic.spice")
+    text = text.replace(".include quantizer_thresholds.spice", f".include {ROOT}/benches/quantizer_thresholds.spice")
 
     # Read the bank's unit and baseline from the netlist that runs, extracted or not
     if bank.MARKER in text:

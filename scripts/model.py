@@ -22,9 +22,6 @@ CODES_PER_UNIT = measure.CODES_PER_UNIT
 # The sensor that the capacitance deck puts on the sense node
 DECK_SENSOR = 6e-12
 
-# y steps by 10 mV a strobe in the threshold deck, so each threshold lies half a step below its reading
-THRESHOLD_STEP = 10e-3
-
 # The packet deck selects seven units, against a sensor that matches them and the baseline
 PACKET_UNITS = 7
 PACKET_COUNT = 5
@@ -87,18 +84,10 @@ def fit_noise(points, top=NOISE_FIT_TOP):
     return white, flicker
 
 
-def thresholds(values, vdd, step=THRESHOLD_STEP):
-    """Each comparator's threshold on y, from its first decision of 1 in its window.
-
-    A window must open with a 0 and close with a 1, or the threshold lies outside it.
-    """
-    found = {}
-    for name in ("compl", "compm", "comph"):
-        first, last, read = measure.require(values, f"{name}_first", f"{name}_last", f"{name}_read_v")
-        if not first < vdd / 2 < last:
-            raise measure.MeasureError(f"{name} decided {first:.2f} V and {last:.2f} V across its window, "
-                                       "so its threshold lies outside it")
-        found[name] = read - step / 2
+def thresholds(values):
+    """Each comparator's threshold on y in volts, from the quantizer bench's search."""
+    low, middle, high = measure.require(values, "threshold_low_mv", "offset_mid_mv", "threshold_high_mv")
+    found = {"compl": low * 1e-3, "compm": middle * 1e-3, "comph": high * 1e-3}
     if not found["compl"] < found["compm"] < found["comph"]:
         raise measure.MeasureError("the three thresholds are out of order")
     return found
@@ -255,7 +244,7 @@ def main():
     print("model: block runs", flush=True)
     ota = cdc_run.simulate(base / "ota", "model_ota.sp", {})
     caps = capacitances(cdc_run.simulate(base / "caps", "model_caps.sp", {}))
-    quantizer = thresholds(cdc_run.simulate(base / "quantizer", "model_quantizer.sp", {}), vdd)
+    quantizer = thresholds(cdc_run.simulate(base / "quantizer", "quantizer.sp", {}))
     sensor = packet_sensor(caps)
     injection, offset = packet_charge(simulate_packets(base / "packet", sensor), caps, vref, sensor)
     arguments = plusargs(ota, caps, quantizer, (injection, offset), vdd, vref, temp)

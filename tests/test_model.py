@@ -21,11 +21,8 @@ def spectrum_values(prefix, white, flicker, frequencies=(10, 31.6, 100, 316, 1e3
     return values
 
 
-def threshold_values(low=-0.15, middle=-0.03, high=0.12, vdd=1.8):
-    values = {}
-    for name, read in (("compl", low), ("compm", middle), ("comph", high)):
-        values.update({f"{name}_first": 0.0, f"{name}_last": vdd, f"{name}_read_v": read})
-    return values
+def threshold_values(low=-150.0, middle=-30.0, high=120.0):
+    return {"threshold_low_mv": low, "offset_mid_mv": middle, "threshold_high_mv": high}
 
 
 def capacitance_values(units, baseline=3.08e-12, parasitic=2.1e-12, vg2_parasitic=0.1e-12):
@@ -82,35 +79,21 @@ def test_fit_noise_refuses_a_garbled_point():
 
 # Thresholds
 
-def test_thresholds_lie_half_a_step_below_the_reading():
-    found = model.thresholds(threshold_values(), 1.8)
-    assert found == pytest.approx({"compl": -0.155, "compm": -0.035, "comph": 0.115})
-
-
-def test_thresholds_refuse_a_window_that_opens_with_a_one():
-    values = threshold_values()
-    values["comph_first"] = 1.8
-    with pytest.raises(measure.MeasureError, match="comph"):
-        model.thresholds(values, 1.8)
-
-
-def test_thresholds_refuse_a_window_that_never_decides_one():
-    values = threshold_values()
-    values["compl_last"] = 0.0
-    with pytest.raises(measure.MeasureError, match="compl"):
-        model.thresholds(values, 1.8)
+def test_thresholds_come_in_volts_from_the_search():
+    found = model.thresholds(threshold_values())
+    assert found == pytest.approx({"compl": -0.150, "compm": -0.030, "comph": 0.120})
 
 
 def test_thresholds_refuse_crossed_comparators():
     with pytest.raises(measure.MeasureError, match="order"):
-        model.thresholds(threshold_values(low=0.05, middle=-0.03, high=0.12), 1.8)
+        model.thresholds(threshold_values(low=50.0, middle=-30.0, high=120.0))
 
 
 def test_thresholds_refuse_a_missing_reading():
     values = threshold_values()
-    del values["compm_read_v"]
-    with pytest.raises(measure.MeasureError, match="compm_read_v"):
-        model.thresholds(values, 1.8)
+    del values["offset_mid_mv"]
+    with pytest.raises(measure.MeasureError, match="offset_mid_mv"):
+        model.thresholds(values)
 
 
 # Capacitances
