@@ -173,17 +173,18 @@ The findings are in the bench that proves the thresholds.
        1.49 units, not 1.66), and at ss_cold with low passives the upper comparator switched at
        about 90 mV, before its window, and the run printed nothing.
      - medium
-     - Not fixed in this release. A bench that finds each threshold by successive approximation
-       on the node voltages, and refuses a comparator that never toggles or toggles out of order,
-       was built with the resized quantizer and is kept in the history (``doc/failures.rst``).
-     - ``quantizer_bench`` in ``signoff/pending``
+     - Fixed. The quantizer bench now finds each threshold by successive approximation on the
+       node voltages, and prints no figure for a comparator whose readings do not bracket one
+       threshold, 0 below and 1 above, within 4 mV. The model bench takes its thresholds from the same search.
+     - ``quantizer.offset_mid_mv``, ``quantizer.upper_gap_units`` and
+       ``quantizer.lower_gap_units`` at every corner and seed
    * - R4-2
      - The quantizer bench runs with 10 ns steps and the default truncation tolerance, which let
        a latch decide wrongly: at ff_hot the upper comparator read 1 at 80 to 88 mV and 0 at 84 and
        90 mV, against 0 up to 92 mV with 0.2 ns steps. Every threshold figure carries 10 to 15 mV.
      - medium
-     - Not fixed in this release; the same successive-approximation bench runs at a tolerance of 1.
-     - ``quantizer_bench`` in ``signoff/pending``
+     - Fixed. The same bench runs at a truncation tolerance of 1, as a converter run does.
+     - the same figures
    * - R4-3
      - The phases bench loads PHI2E with 20 fF, where the core hangs nine switches on it. With
        their gates, the time from S2 opening to the plate moving falls from 7.6 to 5.4 ns at

@@ -325,6 +325,17 @@ setting that keeps every decision right saves more than about 7 %, so the adopte
 The 7.69 pF reading was moved into the wake-up bench, whose reference conversion starts from the
 same settled state, which saves one conversion at each corner.
 
+Upper threshold plate settled after the strobe at sf and cold
+--------------------------------------------------------------
+
+With the resized quantizer's 3.8 um threshold plates, ``make crossed`` found the upper plate
+reaching 95 % of VDDA 0.97 ns before the comparators' strobe at ss with 1.98 V and 0 C, and 0.02 ns
+after it at sf with 1.62 V and 0 C, against the 1 ns that the phases bench asks. The strobe
+driver's plate inverters were still sized for the 1.4 um plates. The NMOS that drops the lower
+plate is now 1 um wide and the PMOS that raises the upper plate 1.26 um, and the phases bench
+then gave 1.98 to 2.86 ns at tt, ss_cold, ff_hot and four crossed corners, with every other phase
+row met.
+
 Truncation tolerance against the coarse search
 -----------------------------------------------
 
@@ -461,10 +472,14 @@ each threshold by successive approximation, met the middle offset at every locke
 +1.68 mV) and over five seeds (-14.1 to -1.1 mV, 4.95 mV sigma), with both gaps in range, and the
 converter gave the same codes at tt within one code. It also cut the second integrator's phase
 margin from 83.0 to 66.1 deg, the first amplifier's crossover at ss_cold to 55.9 kHz and the upper
-plate's settling before the strobe at ss_cold to 1.40 ns. It was not taken into this release,
-because its conversions, wake-up, power-down and model runs at ss_cold and ff_hot were not made.
-It stays in the history as the merge of the branch ``quant``, which the next commit ("Take the
-resized quantizer out again") reverts.
+plate's settling before the strobe at ss_cold to 1.40 ns. That quantizer is the one now in
+use. Its convert, model, stability, phases and quantizer runs at tt, ss_cold and ff_hot, its
+wake-up runs at ss_cold and ff_hot and its power-down run at ff_hot met every row (``signoff
+sim``, one bench and corner at a time).
+The codes at 4.5, 6.0 and 7.5 pF moved by at most one code at each corner, and the nonlinearity
+at ss_cold fell from 0.48 to 0.24 fF. The model bench's own threshold deck, a ramp of 10 mV a
+strobe, read the new thresholds up to 63 mV away from the search (-204.5 mV for the lower one at
+tt, against -141.2 mV), so the model now takes its thresholds from the quantizer bench's search.
 The outer comparators also answer to how y splits between v1 and v2: a millivolt of v2 moves the
 lower threshold by about 8 mV, because the pair with the higher gate voltage takes more of the
 tail current. That is not fixed.

@@ -18,28 +18,28 @@ C {lab_pin.sym} 220 -30 0 1 {name=l_M1_d lab=VDDA}
 C {lab_pin.sym} 180 0 0 0 {name=l_M1_g lab=STROBE}
 C {lab_pin.sym} 220 30 0 1 {name=l_M1_s lab=PLATEL}
 C {lab_pin.sym} 220 0 0 1 {name=l_M1_b lab=VDDA}
-T {plate inverter, HVT and L=0.6 against power-down leakage, moves 15 fF in under 1 ns} 260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=M2 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {plate inverter, HVT and L=0.6 against power-down leakage} 260 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=M2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 120 0 1 {name=l_M2_d lab=PLATEL}
 C {lab_pin.sym} 180 150 0 0 {name=l_M2_g lab=STROBE}
 C {lab_pin.sym} 220 180 0 1 {name=l_M2_s lab=VSSA}
 C {lab_pin.sym} 220 150 0 1 {name=l_M2_b lab=VSSA}
-T {as M1, L=0.5 against leakage} 260 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=M3 L=0.6 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+T {drops the lower plate at the strobe and turns M3 on. W=1 keeps the upper plate ahead of the strobe at sf and cold. L=0.5 against leakage} 260 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=M3 L=0.6 W=1.26 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -30 0 1 {name=l_M3_d lab=VDDA}
 C {lab_pin.sym} 580 0 0 0 {name=l_M3_g lab=PLATEL}
 C {lab_pin.sym} 620 30 0 1 {name=l_M3_s lab=PLATEH}
 C {lab_pin.sym} 620 0 0 1 {name=l_M3_b lab=VDDA}
-T {as M1, rising plate} 660 -10 0 0 0.2 0.2 {}
+T {raises the upper plate's 3.8 um MIM, which also starts the slow stage. At W=0.42 it settled after the strobe at sf and cold, W=1.26 leaves 2 ns} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M4 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 120 0 1 {name=l_M4_d lab=PLATEH}
 C {lab_pin.sym} 580 150 0 0 {name=l_M4_g lab=PLATEL}
 C {lab_pin.sym} 620 180 0 1 {name=l_M4_s lab=VSSA}
 C {lab_pin.sym} 620 150 0 1 {name=l_M4_b lab=VSSA}
-T {as M2} 660 140 0 0 0.2 0.2 {}
+T {L=0.5 against leakage} 660 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=M5 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 -30 0 1 {name=l_M5_d lab=VDDA}
