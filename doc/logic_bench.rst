@@ -135,10 +135,57 @@ Note that an asynchronous reset in RTL acts only on the edge of PD. With PD high
 and only a falling CLK edge, EXC_EN (registered on the rising edge) stays unknown until the first
 rising edge, so the held lane is watched only once both edges have passed.
 
+Equivalence with the third release
+----------------------------------
+
+The logic was reworked to draw less power, and it must still drive every output exactly as the
+third release did. ``tests/test_ctrl_equivalence.py`` compiles ``tests/bench/cdc_ctrl_equivalence_tb.sv``
+with ``rtl/cdc_ctrl.sv`` and a copy of ``tests/cases/logic/cdc_ctrl_reference.sv``, the third
+release's logic, renamed ``cdc_ctrl_reference`` in the test's own folder. Both designs take the same
+CLK, PD, START and COMP from reset. The bench compares SEL, BASE_EN, EXC_EN, RST1, RST2, DOUT and
+DRDY 2 ns after every clock edge, 1 ns before the next one and 2 ns after every change of PD, and
+counts every difference, unknowns included, in ``mismatches``. An output that is unknown in both
+designs after the first reset is counted in ``unknowns``. Both must read 0.
+
+START and PD change 1 to 499 ns after a rising edge, and COMP 1 to 999 ns after it, as the
+constraints of the flow allow. In about one cycle in 500, PD is raised for one to three periods,
+mostly in mid-conversion. START falls in about one cycle in 250, and is raised again, or pulsed
+for one period, after a few tens of cycles. Each conversion takes its comparator decisions in one
+of these ways, drawn at random:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decisions
+     - Purpose
+   * - random on all three comparators, bubbles included
+     - every level and every thermometer bubble
+   * - random thermometer codes
+     - levels 0 to 3 without bubbles
+   * - the ideal loop at 2.5 to 12 pF, thresholds offset by up to 0.5 unit steps
+     - realistic conversions, both ends of the CDAC included
+   * - all high or all low
+     - the end codes 0 and 16383
+   * - all high or all low with one flip in the last 10 packets
+     - the count of strobes at the end of the CDAC, either side of its limit
+   * - high with a random probability, otherwise low or random
+     - runs of every length at the ends
+
+The test runs 600 conversions at each of two seeds, about 56000 clock cycles each, and checks
+that the bench sees a difference when the reference's end run is made one packet longer. For a
+longer run, give the number of conversions and the seed::
+
+    mkdir -p build/equivalence
+    sed 's/^module cdc_ctrl (/module cdc_ctrl_reference (/' tests/cases/logic/cdc_ctrl_reference.sv \
+        > build/equivalence/cdc_ctrl_reference.sv
+    iverilog -g2012 -o build/equivalence/equivalence.vvp tests/bench/cdc_ctrl_equivalence_tb.sv \
+        model/cdc_loop.sv rtl/cdc_ctrl.sv build/equivalence/cdc_ctrl_reference.sv
+    vvp -n build/equivalence/equivalence.vvp +conversions=20000 +seed=3
+
 Planted fault
 -------------
 
-``tests/faults/ctrl_dwa_pointer_lags.patch`` advances the DWA pointer by the level of the packet
-before rather than by the packet just placed. The codes do not move, because the model's units
-match, but dwa_pointer and dwa_balance fail in every lane (``failures`` is 6), so the row
-logic_bench fails.
+``tests/faults/ctrl_dwa_pointer_lags.patch`` clears the DWA pointer on packet 4 rather than moving
+it past the k units that the packet takes, so every later fine packet starts k units behind. The
+codes do not move, because the model's units match, but dwa_pointer and dwa_balance fail in every
+lane (``failures`` is 6), so the row logic_bench fails.

@@ -20,6 +20,11 @@ module cdc_ctrl (
     localparam int FineFirst = 4;
     localparam int EndRun = 8;
 
+    // The fine packets weigh 76 down to 1 in the CoI sum, 2926 in all. Packet 4 takes k units and every
+    // later one k - 1 plus a level, so the sum is (k - 1) * 2926 + 76 plus the weighted levels.
+    localparam int Weights = 2926;
+    localparam int FirstWeight = 76;
+
     // Estimate constants in codes times 2^24, as printed by scripts/fit_estimate.py (a1 0.391487,
     // a2 0.897145, b -1.916111 from the ideal loop over 4 to 8 pF at Cu = 0.42 pF, T = 1.5)
     localparam int Fraction = 24;
@@ -31,15 +36,16 @@ module cdc_ctrl (
     logic        active;
     logic        armed;      // a packet follows at the next falling edge
     logic [6:0]  packet;     // index of the packet now integrating
-    logic [4:0]  level;      // its feedback units
+    logic [3:0]  band;       // units of the coarse packet, then k from packet 4 on
     logic [3:0]  step;
-    logic [3:0]  band;       // k, the coarse result
     logic [3:0]  pointer;    // DWA start of the next fine packet
-    logic [1:0]  previous;   // level of the last fine strobe
-    logic [3:0]  pinned;     // fine strobes in a row at the end of the CDAC
-    logic [10:0] sum1;
-    logic [15:0] sum2;
+    logic [1:0]  last78;     // level of the strobe on packet 78
+    logic [2:0]  pinned;     // fine strobes in a row at the end of the CDAC, up to EndRun - 1
+    logic [7:0]  sum1;       // fine levels, from packet 5 on
+    logic [13:0] sum2;
     logic        finishing;
+    logic [13:0] sum2_final;
+    logic [3:0]  band_final;
     logic [15:0] coi_final;
     logic [1:0]  last78_final;
     logic [2:0]  comp_final;
@@ -89,28 +95,35 @@ module cdc_ctrl (
 
     assign exc_en = armed;
 
-    // Hold the estimate's operands at zero until the last decision, so its adders switch once a
+    // Hold the estimate's operands still until the last decision, so its adders switch once a
     // conversion and not on every fine packet
     assign finishing = active && packet == Packets - 1;
-    assign coi_final = finishing ? sum2 : '0;
-    assign last78_final = finishing ? previous : '0;
+    assign sum2_final = finishing ? sum2 : '0;
+    assign band_final = finishing ? band : 4'd1;
+    assign last78_final = finishing ? last78 : '0;
     assign comp_final = finishing ? comp : '0;
+
+    // Rebuild the CoI sum of the feedback units
+    assign coi_final = 16'(sum2_final) + 16'(FirstWeight) + 16'(Weights) * 16'(band_final - 4'd1);
+
+    // Halve the coarse step on each coarse packet
+    assign step = 4'd4 >> packet[1:0];
+
+    // A packet runs exactly while active
+    assign base_en = active;
 
     // Advance at the start of each phase 2
     always_ff @(negedge clk or posedge pd) begin
         if (pd) begin
             active <= 1'b0;
             packet <= '0;
-            level <= '0;
-            step <= '0;
             band <= '0;
             pointer <= '0;
-            previous <= '0;
+            last78 <= '0;
             pinned <= '0;
             sum1 <= '0;
             sum2 <= '0;
             sel <= '0;
-            base_en <= 1'b0;
             rst1 <= 1'b1;
             rst2 <= 1'b1;
             dout <= '0;
@@ -132,7 +145,7 @@ module cdc_ctrl (
 
                 // Force 0 or 16383 where the last strobes all kept the CDAC at 0 or 16 units, because the
                 // estimate alone stops near 26 and 16331. In range, no more than two strobes in a row do.
-                if (at_end(band, last) && pinned >= EndRun - 1)
+                if (at_end(band, last) && pinned == 3'(EndRun - 1))
                     dout <= band == 4'd1 ? 14'd0 : 14'd16383;
                 else
                     dout <= code_of(coi_final, last78_final, level_of(comp_final));
@@ -152,40 +165,38 @@ module cdc_ctrl (
 
                 // Search the band on packets 0 to 3
                 if (next == 0) begin
-                    step <= 4'd4;
-                    sum1 <= '0;
-                    sum2 <= '0;
+                    band <= 4'd8;
                 end else if (next < FineFirst) begin
-                    units = comp[1] ? level + {1'b0, step} : level - {1'b0, step};
-                    step <= step >> 1;
+                    units = comp[1] ? {1'b0, band} + {1'b0, step} : {1'b0, band} - {1'b0, step};
+                    band <= units[3:0];
                 end else begin
                     // Fine packets: k units first, then k - 1 plus the level of the last strobe
                     if (next == FineFirst) begin
-                        k = clamp_band(comp[1] ? level : level - 5'd1);
+                        k = clamp_band(comp[1] ? {1'b0, band} : {1'b0, band} - 5'd1);
                         band <= k;
                         units = {1'b0, k};
-                        previous <= '0;
                         pinned <= '0;
+                        sum1 <= '0;
+                        sum2 <= '0;
                     end else begin
                         last = level_of(comp);
                         units = {1'b0, k} - 5'd1 + {3'd0, last};
-                        previous <= last;
-                        pinned <= !at_end(k, last) ? 4'd0 : pinned == 4'd15 ? pinned : pinned + 4'd1;
-                    end
+                        pinned <= !at_end(k, last) ? 3'd0 : pinned == 3'(EndRun - 1) ? pinned : pinned + 3'd1;
 
-                    // Sum the feedback twice, as a cascade of two integrators
-                    sum1 <= sum1 + {6'd0, units};
-                    sum2 <= sum2 + {5'd0, sum1} + {11'd0, units};
+                        // Sum the levels twice, as a cascade of two integrators
+                        sum1 <= sum1 + {6'd0, last};
+                        sum2 <= sum2 + {6'd0, sum1} + {12'd0, last};
+
+                        // Keep the level of packet 78 for the estimate
+                        if (next == Packets - 1) last78 <= last;
+                    end
                 end
 
                 packet <= next;
-                level <= units;
-                base_en <= 1'b1;
 
                 // Rotate the units only in the fine step, from 0 in every conversion
                 if (next < FineFirst) begin
                     sel <= rotate_units(units, 4'd0);
-                    pointer <= '0;
                 end else if (next == FineFirst) begin
                     sel <= rotate_units(units, 4'd0);
                     pointer <= units[3:0];
@@ -199,7 +210,6 @@ module cdc_ctrl (
                 rst2 <= next < FineFirst || next == Packets - 1;
             end else if (!(active && packet != Packets - 1)) begin
                 sel <= '0;
-                base_en <= 1'b0;
                 rst1 <= 1'b1;
                 rst2 <= 1'b1;
             end

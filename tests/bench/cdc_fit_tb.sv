@@ -38,7 +38,7 @@ module cdc_fit_tb;
     // Print x, S, L78 and L79 where the logic forms each code
     always @(negedge clk) begin
         if (dut.active && dut.packet == 79)
-            $display("point %.6f %0d %0d %0d", (cx - Baseline) / Unit, dut.sum2, dut.previous, $countones(comp));
+            $display("point %.6f %0d %0d %0d", (cx - Baseline) / Unit, dut.coi_final, dut.last78, $countones(comp));
     end
 
     // Move to the next input as each conversion ends
