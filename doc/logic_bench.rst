@@ -185,7 +185,7 @@ longer run, give the number of conversions and the seed::
 Planted fault
 -------------
 
-``tests/faults/ctrl_dwa_pointer_lags.patch`` clears the DWA pointer on packet 4 rather than moving
-it past the k units that the packet takes, so every later fine packet starts k units behind. The
-codes do not move, because the model's units match, but dwa_pointer and dwa_balance fail in every
-lane (``failures`` is 6), so the row logic_bench fails.
+``tests/faults/ctrl_dwa_pointer_lags.patch`` starts packet 5 from unit 0 again rather than after
+the k units of packet 4, so every later fine packet starts k units behind. The codes do not
+move, because the model's units match, but dwa_pointer and dwa_balance fail in every lane
+(``failures`` is 6), so the row logic_bench fails.

@@ -36,9 +36,10 @@ module cdc_ctrl (
     logic        active;
     logic        armed;      // a packet follows at the next falling edge
     logic [6:0]  packet;     // index of the packet now integrating
-    logic [3:0]  band;       // units of the coarse packet, then k from packet 4 on
+    logic [4:0]  units_now;  // units of the packet now integrating
+    logic [3:0]  first;      // DWA start of that packet
+    logic [3:0]  band;       // k, the coarse result
     logic [3:0]  step;
-    logic [3:0]  pointer;    // DWA start of the next fine packet
     logic [1:0]  last78;     // level of the strobe on packet 78
     logic [2:0]  pinned;     // fine strobes in a row at the end of the CDAC, up to EndRun - 1
     logic [7:0]  sum1;       // fine levels, from packet 5 on
@@ -112,18 +113,22 @@ module cdc_ctrl (
     // A packet runs exactly while active
     assign base_en = active;
 
+    // Select the packet's units. SEL is decoded from registers and may glitch just after the falling
+    // edge, which the plate drivers ignore until phase 2.
+    assign sel = rotate_units(units_now, first);
+
     // Advance at the start of each phase 2
     always_ff @(negedge clk or posedge pd) begin
         if (pd) begin
             active <= 1'b0;
             packet <= '0;
             band <= '0;
-            pointer <= '0;
+            units_now <= '0;
+            first <= '0;
             last78 <= '0;
             pinned <= '0;
             sum1 <= '0;
             sum2 <= '0;
-            sel <= '0;
             rst1 <= 1'b1;
             rst2 <= 1'b1;
             dout <= '0;
@@ -165,14 +170,13 @@ module cdc_ctrl (
 
                 // Search the band on packets 0 to 3
                 if (next == 0) begin
-                    band <= 4'd8;
+                    units = 5'd8;
                 end else if (next < FineFirst) begin
-                    units = comp[1] ? {1'b0, band} + {1'b0, step} : {1'b0, band} - {1'b0, step};
-                    band <= units[3:0];
+                    units = comp[1] ? units_now + {1'b0, step} : units_now - {1'b0, step};
                 end else begin
                     // Fine packets: k units first, then k - 1 plus the level of the last strobe
                     if (next == FineFirst) begin
-                        k = clamp_band(comp[1] ? {1'b0, band} : {1'b0, band} - 5'd1);
+                        k = clamp_band(comp[1] ? units_now : units_now - 5'd1);
                         band <= k;
                         units = {1'b0, k};
                         pinned <= '0;
@@ -193,23 +197,16 @@ module cdc_ctrl (
                 end
 
                 packet <= next;
+                units_now <= units;
 
                 // Rotate the units only in the fine step, from 0 in every conversion
-                if (next < FineFirst) begin
-                    sel <= rotate_units(units, 4'd0);
-                end else if (next == FineFirst) begin
-                    sel <= rotate_units(units, 4'd0);
-                    pointer <= units[3:0];
-                end else begin
-                    sel <= rotate_units(units, pointer);
-                    pointer <= pointer + units[3:0];
-                end
+                first <= (next <= FineFirst) ? 4'd0 : first + units_now[3:0];
 
                 // Reset both integrators ahead of packets 0 to 4
                 rst1 <= next < FineFirst || next == Packets - 1;
                 rst2 <= next < FineFirst || next == Packets - 1;
             end else if (!(active && packet != Packets - 1)) begin
-                sel <= '0;
+                units_now <= '0;
                 rst1 <= 1'b1;
                 rst2 <= 1'b1;
             end
