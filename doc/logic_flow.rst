@@ -30,6 +30,11 @@ results older than the sources. The script runs the stages ``synth``, ``floorpla
 3. reads the power at typical in a second OpenSTA session, with the switching activity of the
    routed netlist's conversion.
 
+The clock tree is built from clkbuf_4 without dummy loads, and the ports are buffered with buf_1.
+With the flow's defaults (nine clkbuf_16, seven dummy loads and delay buffers at the ports) those
+cells drew 83 nW of the logic's 270 nW at typical, for a skew and a drive that a 50 us period does
+not need, and the two settings take 41 nW off the total.
+
 Detailed routing reuses the pin access that global routing made, because that step took about
 2 minutes in each. The repair after global routing is skipped so that no cell moves in between.
 On this design the repair changed nothing, and the routed DEF came out the same either way.
@@ -100,35 +105,53 @@ glitch power and is a lower bound. Antenna diodes are the only cells allowed to 
 Results
 -------
 
-The figures below come from the ``flow`` bench of ``signoff run signoff/cdc.toml`` in the CI run
-whose times the README gives, with the estimate's operands held until the last decision.
+The figures below come from ``signoff sim signoff/cdc.toml flow --corner tt --samples 0``.
 
 ======================================= ============ ====================
 Row or figure                           Limit        Result
 ======================================= ============ ====================
-Setup slack (logic_setup_slack)         at least 0   496.93 ns, slow
-Hold slack (logic_hold_slack)           at least 0   0.181 ns, fast
+Setup slack (logic_setup_slack)         at least 0   490.20 ns, slow
+Hold slack (logic_hold_slack)           at least 0   0.255 ns, fast
 Routing violations                      0            0
 Slew, capacitance and fanout            0            0
-Power at typical, one conversion        0.3 uW       0.313 uW, not met
+Power at typical, one conversion        0.3 uW       0.188 uW
 Leakage at typical                                   0.010 uW
-Utilization                                          34 %
-Cells                                                1591
-Run time                                             10.5 CPU-min, 7.4 min
+Utilization                                          33 %
+Cells                                                1620
+Flip-flops                                           65
+Run time                                             10.5 CPU-min, 6.9 min
 ======================================= ============ ====================
 
-The setup slack is that of the outputs against their 0.5 us budget. The worst hold slack is the
-removal check of PD at the register of EXC_EN, the one register on the rising edge. The flow
-repairs hold to a margin of 0.1 ns. Most of the run time is routing.
+The setup slack is that of the outputs against their 0.5 us budget, and the worst path ends at
+SEL, which is decoded from registers. The flow repairs hold to a margin of 0.1 ns. Most of the
+run time is routing.
+
+The power splits as follows, in nW at typical, against the third release's logic and flow:
+
+============== ================ ==========
+Group          Third release    Now
+============== ================ ==========
+Sequential     97.4             64.1
+Combinational  136.3            96.1
+Clock          78.9             27.7
+Leakage        9.5              9.5
+Total          312.6            187.9
+============== ================ ==========
+
+Leakage is included in each group, and shown apart in its own row. The logic now has 65
+flip-flops against 91, and the clock pins of the flip-flops draw about 0.8 nW each whether or not
+they load. The sums of the CoI estimate take the fine levels (0 to 3) rather than the units, so
+they are 8 and 14 bits wide, and the CoI sum is rebuilt from them and k only at the last
+decision. SEL is decoded from the registers of the packet's units and its DWA start, so the unit
+rotation switches once a cycle rather than again when COMP changes. The coarse step is taken from
+the packet count. The level of packet 78 is loaded only on that packet.
 
 Known limits
 ------------
 
-The power at typical exceeds the architecture's budget of 0.3 uW for the logic by 4 %. The code
-formation multiplies the cascade-of-integrators sum by a 23-bit constant in 64-bit arithmetic,
-which maps to most of the netlist's full and half adders. Its operands are held at zero until the
-last decision, which took the logic from 0.476 to 0.313 uW. The flip-flops and the clock tree draw
-about 0.18 uW of the rest.
+The code formation multiplies the cascade-of-integrators sum by a 23-bit constant in 64-bit
+arithmetic, which maps to most of the netlist's full and half adders. Its operands are held still
+until the last decision, so it switches once a conversion, but its cells still leak.
 
 A run takes about 7 to 9 minutes, longer than the few minutes aimed at. Most of it is routing, and
 the code formation makes up close to half of the cells. With the code formation replaced by the

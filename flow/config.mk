@@ -30,9 +30,20 @@ export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.5
 
+# Port buffers
+# Buffer the ports with buf_1. The flow chose the four-stage delay buffer clkdlybuf4s15_1, and its 40
+# copies drew 17 nW at typical.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_1
+
 # Repair
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
+
+# Clock tree
+# Build the tree from clkbuf_4 and insert no dummy loads. With its defaults the flow built it from nine
+# clkbuf_16 and balanced it with seven bufinv_16 loads, 66 nW at typical and a quarter of the logic's
+# power, for a skew that no path at a 50 us period needs.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -buf_list sky130_fd_sc_hd__clkbuf_4
 
 # Routing
 # Skip the repair after global routing, so no cell moves after its pin access, and let detailed
