@@ -57,24 +57,25 @@ Row                   Limit       ss    ss    ff    ff    ss    ff    sf    sf  
                                   hv    lv    lv    hv    cold  hot   cold  hot   cold  hot
                                   cold  hot   hot   cold  rc lo rc hi
 ===================== =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
-upper_threshold       1 to 2      1.60  1.34  1.70  1.66  --    1.66  1.63  1.63  1.41  1.63
-lower_threshold       1 to 2      1.60  1.24  1.92  1.92  --    1.19  2.08* 1.70  0.96* 1.66
-middle_offset         +/- 20 mV   -4.4  4.8   -46*  -46*  --    -1.4  -40*  -28*  -22*  -25*
-comparator_leakage    <= 2 nA     0.08  0.07  0.08  0.07  0.06  0.10  0.05  0.09  0.06  0.12
-vmid_kick_settling    <= 15 us    9.1   9.0   4.9   6.6   6.7   6.4   7.8   6.7   8.9   3.8
-bias_startup          <= 50 us    9.3   9.8   6.9   6.9   7.4   8.6   8.4   7.8   9.0   7.3
-phase_margin_int1     >= 55 deg   62.6  69.1  70.2  68.6  81.2  56.9  72.7  61.9  82.5  61.4
-phase_margin_int2     >= 55 deg   85.3  83.9  82.0  83.8  77.4  89.3  84.6  87.0  80.3  82.6
-strobe_after_s2       >= 2 ns     18.7  32.9  22.4  12.7  32.0  14.8  30.4  17.6  23.2  16.0
-strobe_before_s1      >= 5 ns     12.5  22.3  17.7  10.0  22.4  9.8   24.0  12.5  18.2  10.4
-phase_gap             >= 5 ns     26.7  47.9  34.0  19.7  50.4  21.2  48.2  25.7  36.3  22.4
-phase_gap_back        >= 5 ns     31.2  55.2  40.1  22.7  54.4  24.6  54.3  30.1  41.4  26.5
-plates_after_s2       >= 5 ns     74.4  136   98.8  56.5  142   60.3  139   74.0  104   63.6
-plates_after_s1       >= 5 ns     22.1  39.8  29.9  17.2  37.7  19.8  34.0  22.5  31.0  22.3
-plates_after_s2_opens >= 2 ns     11.1  17.3  12.8  7.2   18.9  8.3   19.0  10.3  12.1  8.9
-upper_plate_before    >= 1 ns     2.41  2.70  3.19  1.67  2.63  1.92  2.38  2.48  2.07  2.62
-lower_plate_before    >= 1 ns     5.74  8.20  5.92  3.72  7.65  4.70  7.99  5.48  5.61  5.12
-power_down_current    <= 20 nA    5.9   4.6   4.7   5.9   4.4   6.4   4.4   6.3   4.2   6.2
+upper_threshold       1 to 2      1.67  1.38  1.29  1.56  1.28  1.67  1.33  1.62  1.32  1.60
+lower_threshold       1 to 2      1.70  1.40  1.32  1.61  1.33  1.70  1.38  1.65  1.36  1.63
+middle_offset         +/- 20 mV   0.36  1.47  -3.62 -5.26 -3.23 0.52  -0.89 -2.60 -0.56 -1.10
+comparator_leakage    <= 2 nA     0.18  0.20  0.19  0.16  0.16  0.21  0.13  0.20  0.16  0.26
+vmid_kick_settling    <= 15 us    9.07  9.03  4.89  6.64  6.65  6.40  7.76  6.72  8.85  3.75
+bias_startup          <= 50 us    9.32  9.76  6.92  6.90  7.35  8.58  8.40  7.80  8.98  7.27
+bias_current          15 to 50 nA 24.7  27.9  34.3  30.2  30.5  27.4  24.0  31.7  25.6  33.4
+phase_margin_int1     >= 55 deg   62.0  64.0  64.9  64.6  69.0  58.7  66.0  61.3  69.1  61.5
+phase_margin_int2     >= 55 deg   68.5  65.7  64.6  67.3  61.5  70.6  68.0  68.4  64.0  65.1
+strobe_after_s2       >= 2 ns     17.9  31.8  22.4  12.7  31.3  14.4  30.0  17.2  23.1  15.7
+strobe_before_s1      >= 5 ns     13.2  23.4  17.7  9.98  23.1  10.2  24.4  12.9  18.3  10.8
+phase_gap             >= 5 ns     26.9  48.0  34.1  19.7  50.5  21.2  48.4  25.7  36.3  22.4
+phase_gap_back        >= 5 ns     31.1  55.2  40.1  22.7  54.4  24.5  54.4  30.1  41.4  26.5
+plates_after_s2       >= 5 ns     74.5  136   99.2  56.5  143   60.2  138   73.9  103   63.6
+plates_after_s1       >= 5 ns     22.2  39.9  29.9  17.2  37.5  19.7  33.9  22.5  30.9  22.3
+plates_after_s2_opens >= 2 ns     11.1  17.0  13.9  7.58  18.6  8.34  20.1  10.6  12.1  8.89
+upper_plate_before    >= 1 ns     2.60  2.85  3.58  1.98  3.05  2.32  2.72  2.66  2.28  2.94
+lower_plate_before    >= 1 ns     4.66  5.97  5.54  3.44  6.79  4.16  6.66  4.55  5.12  4.50
+power_down_current    <= 20 nA    5.90  4.66  4.74  5.92  4.42  6.49  4.36  6.36  4.24  6.28
 ===================== =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 The ``ota`` bench feeds no row. Across the set its open-loop gain is 92.8 to 95.0 dB and its
@@ -83,22 +84,18 @@ unity-gain frequency 0.96 to 1.25 MHz.
 Tightest and missing figures
 ----------------------------
 
-Every block works at every crossed corner. What misses is the quantizer's calibration on its own
-bench. The middle comparator's offset on 2 v1 + 3 v2 reaches -46 mV at ff with either supply and
--40 mV at sf and cold, against 20 mV, as it does at the locked ff_hot corner (``signoff/pending``).
-The outer thresholds' spacing leaves the range of 1 to 2 unit steps at sf and cold (2.08) and at
-fs and cold (0.96), where the lower comparator's offset moves against the middle one's. The three
-thresholds keep their order at every crossed corner. At ss, cold, with low passives the upper
-run gave no figure. A later review read that run again: the upper comparator had switched to 1 at
-about 90 mV, before its read window opened, and stayed there, so the bench never saw the edge that
-it waits for. The quantizer bench's windows and 10 ns steps can misread a threshold by 10 to 15 mV
-(``doc/design_review.rst``, R4-1 and R4-2), and every figure of this table from that bench carries
-that error. These
-misses are listed under ``crossed_corners`` in ``signoff/pending``. The converter itself was not
-run at the crossed corners.
+Every block works at every crossed corner, and every figure of the set meets its row. The
+quantizer bench finds each threshold by successive approximation, and the middle comparator's
+offset on 2 v1 + 3 v2 stays within -5.3 to +1.5 mV, with the outer thresholds 1.28 to 1.70 unit
+steps from it. An earlier run of this set, with the quantizer and the read windows of the second
+release, read a middle offset of -46 mV at ff with either supply, and missed the lower spacing at
+sf and cold and at fs and cold. The first run with the resized quantizer found the upper
+threshold plate settling 0.97 ns before the strobe at ``ss_hv_cold`` and 0.02 ns after it at
+``sf_cold``, so the strobe driver's plate inverters were widened (``doc/failures.rst``). The
+converter itself was not run at the crossed corners.
 
-The first integrator's phase margin is the tightest of the other figures, at 56.9 deg at
-``ff_hot_rc_high`` against 64.8 deg at ``ff_hot``. The worst configuration is the holding phase
+The first integrator's phase margin is the tightest of the other figures, at 58.7 deg at
+``ff_hot_rc_high`` against 63.1 deg at ``ff_hot``. The worst configuration is the holding phase
 (phase 1), where OTA1 drives Cs2 and the comparators with a feedback factor near 1. High passives
 cost 4 to 8 deg at either process corner, and the fast, hot process costs most of the rest. In
 this OTA both the Miller capacitor and the nulling resistor are kit passives, and the bias current

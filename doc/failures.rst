@@ -421,8 +421,18 @@ Logic power over its budget
 The routed logic drew 0.476 uW at tt against the 0.3 uW that the plan gives it. The estimate's
 multiply and sums took the running CoI sum, which changes in every fine packet, so its adders
 switched every cycle. The estimate's operands are now held at zero until the last decision, which
-brought the logic to 0.313 uW. The rest is the flip-flops and the clock tree (0.18 uW) and the
-sums and the unit rotation, and it stays listed as open.
+brought the logic to 0.313 uW. The rest was the flip-flops and the clock tree (0.18 uW) and the
+sums and the unit rotation.
+
+The fine sums now add only the levels (0 to 3) and rebuild the full sum from them and the coarse
+band at the last decision, the coarse step is taken from the packet count, and SEL is decoded
+from the packet's units and the rotation start instead of 16 flip-flops, so the rotation switches
+once a cycle. The flip-flops fell from 91 to 65. The flow now builds the clock tree from clkbuf_4
+without dummy loads and buffers the ports with buf_1. The routed logic draws 0.188 uW at tt, with
+490.2 ns of setup and 0.25 ns of hold slack (``signoff sim`` of ``flow`` at tt). An Icarus test
+compares every output with the previous logic's, cycle by cycle, and 60 000 conversions with
+three seeds showed no difference. Because SEL is now decoded, it can glitch for a few ns after the
+falling edge, while PHI2 is still low and every plate driver ignores it.
 
 Power analysis took leakage from another corner
 -----------------------------------------------
