@@ -47,8 +47,10 @@ let threshold = (above + below)/2
 echo quantizer: lower, middle and upper brackets in V
 print below above bracket
 
-* Count a threshold only where the comparator read both levels, in order, within 4 mV
-let found = (below gt -1) & (above lt 1) & (bracket gt 0) & (bracket lt 4m)
+* Count a threshold only where the comparator read both levels within 4 mV. The residue of its last
+* decision can make it read the same y both ways once the steps reach 1 mV, so a 1 that lies below
+* a 0 by less than one step still counts, at the midpoint.
+let found = (below gt -1) & (above lt 1) & (bracket gt -1m) & (bracket lt 4m)
 if found[0] = 1
   let threshold_low_mv = threshold[0]*1000
   print threshold_low_mv

@@ -325,6 +325,17 @@ setting that keeps every decision right saves more than about 7 %, so the adopte
 The 7.69 pF reading was moved into the wake-up bench, whose reference conversion starts from the
 same settled state, which saves one conversion at each corner.
 
+Threshold search refused a comparator with memory
+-------------------------------------------------
+
+In the first CI run with the model's thresholds taken from the quantizer bench's search, the model
+run at ff_hot with seed 1 stopped with no lower threshold. Once the search's steps reached 1 mV,
+the lower comparator read y = -106.343 mV as 0 after one decision and as 1 after another, because
+the residue of its last decision moves it by a fraction of a millivolt. The bracket came out
+0.4 uV below zero, and the search counted only a positive bracket. A 1 that lies below a 0 by less
+than one 1 mV step now counts, at the midpoint, and a test drives the search with a comparator
+that leans 0.5 mV towards its last decision. The same deck then gave -106.34 mV.
+
 Upper threshold plate settled after the strobe at sf and cold
 --------------------------------------------------------------
 

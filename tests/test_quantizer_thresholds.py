@@ -103,6 +103,24 @@ def test_known_thresholds(tmp_path, thresholds):
     assert figures["upper_gap_units"] == pytest.approx((answer["high"] - answer["mid"]) / UNIT_STEP, abs=1e-3)
 
 
+def test_comparator_that_repeats_its_last_decision(tmp_path):
+    thresholds = {"low": -0.1063, "mid": 0.0022, "high": 0.1517}
+    last = {}
+
+    def decide(name, y):
+        if name != "low":
+            return y > thresholds[name]
+        shift = -0.0005 if last.get(name) else 0.0005
+        last[name] = y > thresholds[name] + shift
+        return last[name]
+
+    ys, decisions = search(thresholds, 0.0007, decide)
+    answer = expected(ys, decisions)
+    figures = run(tmp_path, deck(ys, decisions, 0.0007))
+    assert figures["threshold_low_mv"] == pytest.approx(answer["low"] * 1e3, abs=0.05)
+    assert abs(answer["low"] - thresholds["low"]) < 0.001
+
+
 def test_comparator_that_never_reads_one(tmp_path):
     thresholds = {"low": -0.14, "mid": 0.0, "high": 0.14}
     ys, decisions = search(thresholds, 0.0, lambda name, y: False if name == "mid" else y > thresholds[name])
