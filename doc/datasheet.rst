@@ -109,23 +109,23 @@ Electrical characteristics
      -
      - design
    * - Reading error at 6.0 pF, untrimmed
-     - -6.9 / -6.2 / -8.2 fF; -25.5 to +12.8 fF over five mismatch seeds
+     - -6.5 / -6.2 / -7.8 fF; -25.1 to +12.8 fF over five mismatch seeds
      - within 30 fF at tt, 60 fF at every corner
      - schematic, ``convert``
    * - Nonlinearity: 6.0 pF code against the 4.5 to 7.5 pF line
-     - 0.21 / 0.48 / 0.19 fF; at most 0.21 fF over five seeds
+     - 0.21 / 0.24 / 0.00 fF; at most 0.21 fF over five seeds
      - at most 1 fF
      - schematic, ``convert``
    * - INL over 4 to 8 pF, against the 4.0 to 8.0 pF line
-     - 0.35 / 0.43 / 0.31 fF; 0.29 to 0.55 fF over five seeds at each corner
+     - 0.37 / 0.40 / 0.37 fF; 0.32 to 0.51 fF over five seeds at each corner
      - at most 1 fF
      - model, ``model``
    * - Input-referred noise at 6 pF (estimate)
-     - 0.20 / 0.22 / 0.18 fF rms
+     - 0.19 / 0.22 / 0.16 fF rms
      - at most 0.5 fF (stretch 0.3 fF)
      - model, ``model``
    * - Model against transistors, 6.0 pF
-     - 0.86 / 0.00 / 0.76 fF
+     - 0.43 / 0.00 / 0.00 fF
      - at most 1 fF
      - model and schematic, ``model``
    * - Reading at 7.69 pF, untrimmed
@@ -133,15 +133,15 @@ Electrical characteristics
      - within 60 fF
      - schematic, ``wakeup``
    * - Active power, VDDA and VREF, converting
-     - 2.65 / 2.21 / 3.60 uW
+     - 2.67 / 2.24 / 3.54 uW
      - at most 4 uW at tt (stretch 2 uW, not met)
      - schematic, ``convert``
    * - Logic power on DVDD, converting (zero-delay activity, a lower bound)
-     - 0.31 uW at tt
-     - 0.3 uW budget, not met
+     - 0.19 uW at tt
+     - 0.3 uW budget
      - routed netlist, ``flow``
    * - Power-down current, VDDA and VREF, CLK running
-     - 6.4 nA at ff_hot
+     - 6.5 nA at ff_hot
      - at most 20 nA at ff_hot
      - schematic, ``pd_current``
    * - Wake-up: conversion 100 us after PD falls, against a settled one
@@ -153,19 +153,19 @@ Electrical characteristics
      - at most 50 us
      - schematic, ``startup``
    * - Phase margin, first and second integrator
-     - 67.2 / 77.0 / 64.8 deg and 84.1 / 83.0 / 83.8 deg
+     - 64.0 / 67.4 / 63.1 deg and 67.0 / 66.4 / 66.1 deg
      - at least 55 deg
      - schematic, ``stability``
    * - Integrator swing about VMID in the fine step, v1 and v2
-     - 0.34 / 0.23 / 0.31 V and 0.11 / 0.13 / 0.11 V
+     - 0.26 / 0.25 / 0.24 V and 0.09 / 0.08 / 0.10 V
      - at most 0.35 V
      - schematic, ``convert``
    * - Middle comparator offset on 2 v1 + 3 v2
-     - -28.3 / +1.8 / -46.4 mV; -46.4 to -25.3 mV over five seeds
-     - within 20 mV, not met
+     - -1.1 / +0.7 / -4.7 mV; -14.2 to -1.1 mV over five seeds
+     - within 20 mV
      - schematic, ``quantizer``
    * - Logic setup and hold slack, slow and fast corners, 5 % derate
-     - 496.9 ns and 0.18 ns, no routing violation
+     - 490.2 ns and 0.25 ns, no routing violation
      - at least 0
      - routed netlist, ``flow``
 
@@ -200,13 +200,14 @@ Limits of this release
 ----------------------
 
 The reading is untrimmed, and its gain and offset error (the table above) must be calibrated with
-the sensor. The following items are open in this release and listed in ``signoff/pending``:
+the sensor. Note also the following limits of this release:
 
-* The middle comparator's offset misses 20 mV at tt and ff_hot and over the mismatch seeds. The
-  conversion rows are met regardless, but a coarse band may land one unit off near a band edge.
-* The active power meets 4 uW but not the 2 uW stretch row, and the logic draws 0.31 uW against a
-  0.3 uW budget.
+* The active power meets 4 uW but not the 2 uW stretch row.
 * Crossed corners (for example fast process at 1.62 V and 70 C) were run with the short benches
-  only (``doc/crossed_corners.rst``), and the quantizer misses there as well.
+  only (``doc/crossed_corners.rst``). Every block meets its rows there, but no conversion was run
+  at those corners.
 * Every block except the capacitor bank is simulated from its schematic with estimated wire loads.
   No other layout is drawn yet.
+* A conversion takes about four times the simulation time that the plan allows, and the whole
+  sign-off takes longer than CI aims at. This is listed in ``signoff/pending`` and does not touch
+  the macro itself.

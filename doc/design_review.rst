@@ -55,7 +55,8 @@ with the capacitor bank extracted from its layout.
      - The code wrapped to 0 above the range.
      - moderate
      - The logic clamps the code to 0 to 16383.
-     - the logic bench with over-range and under-range inputs, not built yet (listed as pending)
+     - ``logic.failures``, whose bench converts 2.5 pF and 12 pF at both MIM corners and expects
+       0 and 16383
    * - DR-7
      - The wake-up reference was the second conversion after enable, which is not a steady state.
      - moderate
