@@ -135,13 +135,13 @@ Note that an asynchronous reset in RTL acts only on the edge of PD. With PD high
 and only a falling CLK edge, EXC_EN (registered on the rising edge) stays unknown until the first
 rising edge, so the held lane is watched only once both edges have passed.
 
-Equivalence with the third release
-----------------------------------
+Equivalence with the previous logic
+-----------------------------------
 
 The logic was reworked to draw less power, and it must still drive every output exactly as the
-third release did. ``tests/test_ctrl_equivalence.py`` compiles ``tests/bench/cdc_ctrl_equivalence_tb.sv``
-with ``rtl/cdc_ctrl.sv`` and a copy of ``tests/cases/logic/cdc_ctrl_reference.sv``, the third
-release's logic, renamed ``cdc_ctrl_reference`` in the test's own folder. Both designs take the same
+previous logic did, with SEL taken straight from flip-flops. ``tests/test_ctrl_equivalence.py`` compiles ``tests/bench/cdc_ctrl_equivalence_tb.sv``
+with ``rtl/cdc_ctrl.sv`` and a copy of ``tests/cases/logic/cdc_ctrl_reference.sv``, the previous
+logic, renamed ``cdc_ctrl_reference`` in the test's own folder. Both designs take the same
 CLK, PD, START and COMP from reset. The bench compares SEL, BASE_EN, EXC_EN, RST1, RST2, DOUT and
 DRDY 2 ns after every clock edge, 1 ns before the next one and 2 ns after every change of PD, and
 counts every difference, unknowns included, in ``mismatches``. An output that is unknown in both

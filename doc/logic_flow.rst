@@ -126,10 +126,10 @@ The setup slack is that of the outputs against their 0.5 us budget, and the wors
 SEL, which is decoded from registers. The flow repairs hold to a margin of 0.1 ns. Most of the
 run time is routing.
 
-The power splits as follows, in nW at typical, against the third release's logic and flow:
+The power splits as follows, in nW at typical, against the previous logic and flow:
 
 ============== ================ ==========
-Group          Third release    Now
+Group          Previous         Now
 ============== ================ ==========
 Sequential     97.4             64.1
 Combinational  136.3            96.1

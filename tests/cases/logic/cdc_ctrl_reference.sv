@@ -1,4 +1,4 @@
-// Conversion control of the third release, kept as the equivalence reference
+// Previous conversion control with SEL from flip-flops, kept as the equivalence reference
 
 `timescale 1ns / 1ps
 
