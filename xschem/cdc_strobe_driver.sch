@@ -32,7 +32,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l_M3_d lab=VDDA}
 C {lab_pin.sym} 580 0 0 0 {name=l_M3_g lab=PLATEL}
 C {lab_pin.sym} 620 30 0 1 {name=l_M3_s lab=PLATEH}
 C {lab_pin.sym} 620 0 0 1 {name=l_M3_b lab=VDDA}
-T {raises the upper plate's 3.8 um MIM, which also starts the slow stage. At W=0.42 it settled after the strobe at sf and cold, W=1.26 leaves 2 ns} 660 -10 0 0 0.2 0.2 {}
+T {raises the upper plate's 3.8 um MIM, which also starts the slow stage. At W=0.42 it settled after the strobe at sf and cold, W=1.26 leaves at least 1.98 ns} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M4 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 120 0 1 {name=l_M4_d lab=PLATEH}
