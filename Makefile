@@ -46,8 +46,9 @@ crossed: all
 flow:
 	python3 scripts/cdc_flow.py
 
-# The datasheet's curves from the last full run of signoff/cdc.toml (needs matplotlib)
+# The datasheet's curves from the last full run of signoff/cdc.toml
 datasheet:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 scripts/plot_datasheet.py build/signoff/cdc
 
 check:

@@ -33,12 +33,12 @@ vb15 b15 0 0
 vboff boff 0 0
 xbank top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 boff 0 cdc_capbank
 
-* Sense node in phase 2, with the 6 pF sensor and its leads, every plate held by its driver, and
+* Sense node in phase 2, with the sensor and its leads, every plate held by its driver, and
 * the first integrator powered down so that its amplifier holds no virtual ground
 vnode vg1 0 dc 0 ac 1
 xfront vref vdda 0 exc sns vg1 off on on off
 + off off off off off off off off off off off off off off off off on on cdc_frontend
-xsensor exc sns cdc_sensor cx=6p
+xsensor exc sns cdc_sensor cx={cx}
 xint1 vdda 0 vg1 v1 vmid ib1 on off on amp1 amp1 cdc_int1
 
 * Second integrator's input node in phase 2, powered down in the same way

@@ -15,17 +15,32 @@ rclk clksrc clk 1k
 vpd pdsrc 0 pwl(0 {dvdd} 1u {dvdd} 1.1u 0)
 rpd pdsrc pd 1k
 
-* Both integrators reset in the phase 1 from 25 to 50 us, then take seven units against the sensor
-* and the baseline in every packet from 50 us on
+* Both integrators reset in the phase 1 from 25 to 50 us, then take the first `units` units against
+* the sensor and the baseline in every packet from 50 us on
 vrst rst 0 pwl(0 {dvdd} 55u {dvdd} 55.1u 0)
 von on 0 {dvdd}
-voff off 0 0
+vsel0 s0 0 {units > 0 ? dvdd : 0}
+vsel1 s1 0 {units > 1 ? dvdd : 0}
+vsel2 s2 0 {units > 2 ? dvdd : 0}
+vsel3 s3 0 {units > 3 ? dvdd : 0}
+vsel4 s4 0 {units > 4 ? dvdd : 0}
+vsel5 s5 0 {units > 5 ? dvdd : 0}
+vsel6 s6 0 {units > 6 ? dvdd : 0}
+vsel7 s7 0 {units > 7 ? dvdd : 0}
+vsel8 s8 0 {units > 8 ? dvdd : 0}
+vsel9 s9 0 {units > 9 ? dvdd : 0}
+vsel10 s10 0 {units > 10 ? dvdd : 0}
+vsel11 s11 0 {units > 11 ? dvdd : 0}
+vsel12 s12 0 {units > 12 ? dvdd : 0}
+vsel13 s13 0 {units > 13 ? dvdd : 0}
+vsel14 s14 0 {units > 14 ? dvdd : 0}
+vsel15 s15 0 {units > 15 ? dvdd : 0}
 
 xbias vdda 0 pd ib1 ib2 vmid cdc_bias
 xcmid vmid 0 sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56 MF=1 m=1
 xphases vdda 0 clk pd rst rst phi1 phi2e phi2 phi1p strobe r1 r1b r2 r2b cdc_phases
 xfront vref vdda 0 exc sns vg1 phi1 phi2e phi2 phi1p
-+ on on on on on on on off off off off off off off off off on on cdc_frontend
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 on on cdc_frontend
 xsensor exc sns cdc_sensor cx={cx}
 xint1 vdda 0 vg1 v1 vmid ib1 pd r1 r1b amp1 amp1 cdc_int1
 xint2 vdda 0 v1 v2 vmid ib2 pd phi1 phi2e r2 r2b amp2 amp2 cdc_int2

@@ -12,10 +12,11 @@ rref vrefsrc vref 100
 vclk clksrc 0 pulse(0 {dvdd} 25u 20n 20n 24.98u 50u)
 rclk clksrc clk 1k
 
-* reference conversion from 550 us, power-down from 4600 us, enable at 5000 us, START 100 us later
-vpd pdsrc 0 pwl(0 {dvdd} 60u {dvdd} 60.1u 0 4600u 0 4600.1u {dvdd} 5000u {dvdd} 5000.1u 0)
+* reference conversion from 550 us, power-down from 4600 us, PD released on the rising edge at 4975 us,
+* and START taken on the rising edge at 5075 us, exactly two periods after PD falls: the earliest start
+vpd pdsrc 0 pwl(0 {dvdd} 60u {dvdd} 60.1u 0 4600u 0 4600.1u {dvdd} 4975u {dvdd} 4975.1u 0)
 rpd pdsrc pd 1k
-vstart start 0 pwl(0 0 510u 0 510.1u {dvdd} 600u {dvdd} 600.1u 0 5100u 0 5100.1u {dvdd} 5200u {dvdd} 5200.1u 0)
+vstart start 0 pwl(0 0 510u 0 510.1u {dvdd} 600u {dvdd} 600.1u 0 5025u 0 5025.1u {dvdd} 5075.1u {dvdd} 5075.2u 0)
 
 xcore vdda 0 vref clk pd exc sns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2 coml compm comph
 + cdc_core
@@ -40,32 +41,32 @@ wrdata supply.txt i(vdda) i(vref)
 meas tran t_ready_reference when v(drdy)=0.8 rise=1
 meas tran t_ready_wake when v(drdy)=0.8 rise=2
 meas tran ref0 find v(d0) at=4580u
-meas tran wake0 find v(d0) at=9180u
+meas tran wake0 find v(d0) at=9130u
 meas tran ref1 find v(d1) at=4580u
-meas tran wake1 find v(d1) at=9180u
+meas tran wake1 find v(d1) at=9130u
 meas tran ref2 find v(d2) at=4580u
-meas tran wake2 find v(d2) at=9180u
+meas tran wake2 find v(d2) at=9130u
 meas tran ref3 find v(d3) at=4580u
-meas tran wake3 find v(d3) at=9180u
+meas tran wake3 find v(d3) at=9130u
 meas tran ref4 find v(d4) at=4580u
-meas tran wake4 find v(d4) at=9180u
+meas tran wake4 find v(d4) at=9130u
 meas tran ref5 find v(d5) at=4580u
-meas tran wake5 find v(d5) at=9180u
+meas tran wake5 find v(d5) at=9130u
 meas tran ref6 find v(d6) at=4580u
-meas tran wake6 find v(d6) at=9180u
+meas tran wake6 find v(d6) at=9130u
 meas tran ref7 find v(d7) at=4580u
-meas tran wake7 find v(d7) at=9180u
+meas tran wake7 find v(d7) at=9130u
 meas tran ref8 find v(d8) at=4580u
-meas tran wake8 find v(d8) at=9180u
+meas tran wake8 find v(d8) at=9130u
 meas tran ref9 find v(d9) at=4580u
-meas tran wake9 find v(d9) at=9180u
+meas tran wake9 find v(d9) at=9130u
 meas tran ref10 find v(d10) at=4580u
-meas tran wake10 find v(d10) at=9180u
+meas tran wake10 find v(d10) at=9130u
 meas tran ref11 find v(d11) at=4580u
-meas tran wake11 find v(d11) at=9180u
+meas tran wake11 find v(d11) at=9130u
 meas tran ref12 find v(d12) at=4580u
-meas tran wake12 find v(d12) at=9180u
+meas tran wake12 find v(d12) at=9130u
 meas tran ref13 find v(d13) at=4580u
-meas tran wake13 find v(d13) at=9180u
+meas tran wake13 find v(d13) at=9130u
 * bank unit and baseline from the netlist
 .endc

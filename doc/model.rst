@@ -96,7 +96,8 @@ gain, no offset and no noise.
      - AC run of the sense node in phase 2, less the sensor, the bank and Cint1
    * - ``sns_charge``
      - 0
-     - packet run: the charge on Cint1 a packet, less the plates' and the offset's
+     - packet runs at about 4.4 and 7.9 pF: the charge on Cint1 a packet, less the plates' and the
+       offset's, the mean of the two
    * - ``cint1``, ``cs2``, ``cint2``
      - 8.01, 2.005, 6.008 pF
      - the cells' MIM capacitors
@@ -111,7 +112,8 @@ gain, no offset and no noise.
      - open loop into 5.7 pF and 1.7 pF
    * - ``ota1_offset``
      - 0
-     - packet run: the virtual ground at the end of phase 2
+     - packet runs at about 4.4 and 7.9 pF: the virtual ground at the end of phase 2, the mean of
+       the two
    * - ``ota2_offset``
      - 0
      - input at the operating point, output held at VMID
@@ -145,14 +147,23 @@ its run, on the netlist that signoff hands it, so the bank is the extracted one 
    * - ``benches/model_ota.sp``
      - both OTAs on the bias cell, each held at VMID by a slow servo: offset, open loop, ``.noise``
    * - ``benches/model_caps.sp``
-     - the bank's 16 units and baseline, the sense node in phase 2, the second integrator's input
+     - the bank's 16 units and baseline, the sense node in phase 2 with a 4.0 pF sensor, the second
+       integrator's input
    * - ``benches/model_packet.sp``
      - the front end, both integrators, the bias and the phase generator for seven packets, with
-       seven units against a sensor that matches them and the baseline: the charge each packet leaves
-       and the first integrator's virtual ground
+       the first ``units`` units against a sensor that matches them and the baseline: the charge
+       each packet leaves and the first integrator's virtual ground. It runs twice, with 3 units
+       (a sensor of about 4.4 pF) and with 11 units (about 7.9 pF)
    * - ``benches/quantizer.sp``
      - the quantizer bench itself, which finds each threshold on ``y`` by successive approximation
        to within 1 mV
+
+No deck that feeds the model runs at or next to 6.0 pF, the input at which ``agree_ff`` compares
+the model with the transistors. The capacitance run takes the sweep's low end, and the two packet
+runs sit near both ends of the range. The bench prints each packet run's charge and offset
+(``sns_charge_3u_fc``, ``sns_charge_11u_fc``, ``ota1_offset_in_loop_3u_mv`` and
+``ota1_offset_in_loop_11u_mv``) beside their means, so a charge that changes with the input shows
+as a difference between them.
 
 It then builds the model with ``benches/model_sweep.sv``, which converts a list of inputs, and prints:
 

@@ -19,11 +19,13 @@ SOURCES = ["benches/model_sweep.sv", "model/cdc_model.sv", "rtl/cdc_ctrl.sv"]
 UNITS = 16
 CODES_PER_UNIT = measure.CODES_PER_UNIT
 
-# The sensor that the capacitance deck puts on the sense node
-DECK_SENSOR = 6e-12
+# The sensor that the capacitance deck puts on the sense node, at the sweep's low end, so that no block
+# run feeds the model at the 6.0 pF point where it is compared with the transistors
+DECK_SENSOR = 4e-12
 
-# The packet deck selects seven units, against a sensor that matches them and the baseline
-PACKET_UNITS = 7
+# The packet deck selects the first units against a sensor that matches them and the baseline, once
+# near each end of the sweep (about 4.4 and 7.9 pF), and the model takes the mean of the two
+PACKET_UNITS = (3, 11)
 PACKET_COUNT = 5
 PACKET_MARKER = "* bank plates from the netlist"
 
@@ -107,12 +109,12 @@ def capacitances(values, sensor=DECK_SENSOR):
     return found
 
 
-def packet_sensor(caps, units=PACKET_UNITS):
+def packet_sensor(caps, units):
     """Sensor that cancels the baseline and the first units, so the packets leave only their errors."""
     return caps["baseline"] + sum(caps["units"][:units])
 
 
-def packet_charge(values, caps, vref, sensor, units=PACKET_UNITS, count=PACKET_COUNT):
+def packet_charge(values, caps, vref, sensor, units, count=PACKET_COUNT):
     """Charge that each packet leaves on the first integrator beyond its plates and OTA1's offset.
 
     The deck's own bank gives the plates' charge, and its virtual ground at the end of phase 2 gives
@@ -207,9 +209,9 @@ def plusargs(ota, caps, quantizer, packet, vdd, vref, temp):
     return arguments
 
 
-def simulate_packets(folder, sensor):
-    """Run the packet deck with its own bank's plates printed, and return its values."""
-    deck = cdc_run.write_deck(folder, "model_packet.sp", {"cx": repr(sensor)})
+def simulate_packets(folder, sensor, units):
+    """Run the packet deck on its first units with its own bank's plates printed, and return its values."""
+    deck = cdc_run.write_deck(folder, "model_packet.sp", {"cx": repr(sensor), "units": units})
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     terms = bank.control_lines(netlist, "xfront.xbank")
     terms += "print " + " ".join(f"bank_{net.lower()}" for net in bank.UNITS + [bank.BASELINE]) + "\n"
@@ -243,10 +245,14 @@ def main():
     # Run the blocks one after another
     print("model: block runs", flush=True)
     ota = cdc_run.simulate(base / "ota", "model_ota.sp", {})
-    caps = capacitances(cdc_run.simulate(base / "caps", "model_caps.sp", {}))
+    caps = capacitances(cdc_run.simulate(base / "caps", "model_caps.sp", {"cx": repr(DECK_SENSOR)}))
     quantizer = thresholds(cdc_run.simulate(base / "quantizer", "quantizer.sp", {}))
-    sensor = packet_sensor(caps)
-    injection, offset = packet_charge(simulate_packets(base / "packet", sensor), caps, vref, sensor)
+    fits = []
+    for units in PACKET_UNITS:
+        sensor = packet_sensor(caps, units)
+        fits.append(packet_charge(simulate_packets(base / f"packet{units}", sensor, units), caps, vref, sensor, units))
+    injection = sum(charge for charge, _ in fits) / len(fits)
+    offset = sum(found for _, found in fits) / len(fits)
     arguments = plusargs(ota, caps, quantizer, (injection, offset), vdd, vref, temp)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min_blocks = {measure.cpu_minutes(before, after):.2f}")
@@ -264,6 +270,9 @@ def main():
         print(f"{stage}_flicker_corner_hz = {arguments[f'{stage}_flicker'] / arguments[f'{stage}_white']:.1f}")
     for name, value in quantizer.items():
         print(f"{name}_threshold_mv = {value * 1e3:.2f}")
+    for units, (charge, found) in zip(PACKET_UNITS, fits):
+        print(f"ota1_offset_in_loop_{units}u_mv = {found * 1e3:.4f}")
+        print(f"sns_charge_{units}u_fc = {charge * 1e15:.4f}")
     print(f"ota1_offset_in_loop_mv = {offset * 1e3:.4f}")
     print(f"sns_charge_fc = {injection * 1e15:.4f}")
 

@@ -121,35 +121,53 @@ def test_capacitances_refuse_a_missing_unit():
 
 # Packet charge
 
-def packet_values(caps, sensor, injection, offset, vref=1.8, cint1=8e-12):
+def packet_values(caps, sensor, injection, offset, units, vref=1.8, cint1=8e-12):
     plates = caps["units"] + [caps["baseline"]]
     node = sensor + sum(plates) + caps["sns_parasitic"]
-    charge = vref * (sensor - caps["baseline"] - sum(caps["units"][:model.PACKET_UNITS])) + node * offset + injection
+    charge = vref * (sensor - caps["baseline"] - sum(caps["units"][:units])) + node * offset + injection
     values = {f"bank_b{index}": unit for index, unit in enumerate(caps["units"])}
     values.update(bank_boff=caps["baseline"], v1_start_v=0.02, vg_end_v=offset, packet_cint1_f=cint1,
                   v1_end_v=0.02 + model.PACKET_COUNT * charge / cint1)
     return values
 
 
+@pytest.mark.parametrize("units", model.PACKET_UNITS)
 @pytest.mark.parametrize("injection, offset", [(0.5e-15, -0.6e-3), (-2e-15, 0.8e-3)])
-def test_packet_charge_separates_the_switches_from_the_offset(injection, offset):
+def test_packet_charge_separates_the_switches_from_the_offset(injection, offset, units):
     caps = model.capacitances(capacitance_values([UNIT * (1 + 0.002 * index) for index in range(16)]))
-    sensor = model.packet_sensor(caps) + 0.05e-12
-    values = packet_values(caps, sensor, injection, offset)
-    assert model.packet_charge(values, caps, 1.8, sensor) == pytest.approx((injection, offset), rel=1e-6, abs=1e-21)
+    sensor = model.packet_sensor(caps, units) + 0.05e-12
+    values = packet_values(caps, sensor, injection, offset, units)
+    assert model.packet_charge(values, caps, 1.8, sensor, units) == pytest.approx((injection, offset), rel=1e-6,
+                                                                                  abs=1e-21)
 
 
-def test_packet_sensor_matches_the_baseline_and_the_first_units():
+def test_packet_charge_counts_only_the_selected_units():
+    caps = model.capacitances(capacitance_values([UNIT * (1 + 0.002 * index) for index in range(16)]))
+    sensor = model.packet_sensor(caps, 11)
+    values = packet_values(caps, sensor, 0.5e-15, -0.6e-3, 11)
+    charge, _ = model.packet_charge(values, caps, 1.8, sensor, 3)
+    assert charge == pytest.approx(0.5e-15 - 1.8 * sum(caps["units"][3:11]), rel=1e-6)
+
+
+@pytest.mark.parametrize("units, spread", [(3, 0.03), (11, 0.55)])
+def test_packet_sensor_matches_the_baseline_and_the_first_units(units, spread):
     caps = model.capacitances(capacitance_values([UNIT * (1 + 0.01 * index) for index in range(16)]))
-    assert model.packet_sensor(caps) == pytest.approx(3.08e-12 + UNIT * (7 + 0.01 * 21))
+    assert model.packet_sensor(caps, units) == pytest.approx(3.08e-12 + UNIT * (units + spread))
+
+
+def test_packet_runs_stay_away_from_the_agreement_point():
+    caps = model.capacitances(capacitance_values([UNIT] * 16))
+    sensors = [model.packet_sensor(caps, units) for units in model.PACKET_UNITS]
+    assert min(sensors) < 4.6e-12 and max(sensors) > 7.4e-12
+    assert abs(model.DECK_SENSOR - model.AGREEMENT_INPUT) >= 1.5e-12
 
 
 def test_packet_charge_refuses_a_missing_plate():
     caps = model.capacitances(capacitance_values([UNIT] * 16))
-    values = packet_values(caps, model.packet_sensor(caps), 0.5e-15, -0.6e-3)
+    values = packet_values(caps, model.packet_sensor(caps, 3), 0.5e-15, -0.6e-3, 3)
     del values["bank_boff"]
     with pytest.raises(measure.MeasureError, match="bank_boff"):
-        model.packet_charge(values, caps, 1.8, model.packet_sensor(caps))
+        model.packet_charge(values, caps, 1.8, model.packet_sensor(caps, 3), 3)
 
 
 # Model parameters
