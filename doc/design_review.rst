@@ -156,7 +156,7 @@ The two changes that the first list below marks as not reviewed (the strobe driv
 threshold plates, and the integrators' AMP and SWIN ports) were then reviewed by a reader who had
 no part in them. The reader ran the phases, quantizer and stability benches at ss_cold and ff_hot,
 and probe decks with finer steps, but no conversion. Both circuits held in every case worked.
-The findings are in the bench that proves the thresholds.
+The findings, numbered TP-1 to TP-3, are in the bench that proves the thresholds.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ The findings are in the bench that proves the thresholds.
      - Severity
      - Fix
      - Covered by
-   * - R4-1
+   * - TP-1
      - The quantizer bench sweeps 22 to 34 mV a strobe just before its middle and upper read
        windows, so a threshold inside a jump reads as the window's first strobe. At ff_hot the
        upper threshold reads 110.1 mV where a sweep at 0.2 ns steps finds 93 to 94 mV (a gap of
@@ -179,14 +179,14 @@ The findings are in the bench that proves the thresholds.
        threshold, 0 below and 1 above, within 4 mV. The model bench takes its thresholds from the same search.
      - ``quantizer.offset_mid_mv``, ``quantizer.upper_gap_units`` and
        ``quantizer.lower_gap_units`` at every corner and seed
-   * - R4-2
+   * - TP-2
      - The quantizer bench runs with 10 ns steps and the default truncation tolerance, which let
        a latch decide wrongly: at ff_hot the upper comparator read 1 at 80 to 88 mV and 0 at 84 and
        90 mV, against 0 up to 92 mV with 0.2 ns steps. Every threshold figure carries 10 to 15 mV.
      - medium
      - Fixed. The same bench runs at a truncation tolerance of 1, as a converter run does.
      - the same figures
-   * - R4-3
+   * - TP-3
      - The phases bench loads PHI2E with 20 fF, where the core hangs nine switches on it. With
        their gates, the time from S2 opening to the plate moving falls from 7.6 to 5.4 ns at
        ff_hot, still above the 2 ns row.
