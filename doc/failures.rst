@@ -504,3 +504,29 @@ tt, against -141.2 mV), so the model now takes its thresholds from the quantizer
 The outer comparators also answer to how y splits between v1 and v2: a millivolt of v2 moves the
 lower threshold by about 8 mV, because the pair with the higher gate voltage takes more of the
 tail current. That is not fixed.
+
+Bias start-up timed without its loads
+-------------------------------------
+
+The start-up bench loaded IBIAS1 and IBIAS2 with one small PMOS diode each and read the bias
+cell's own output current, so the row was met at 10.2 us worst. In the core each line drives the
+mirror gates of a whole amplifier, 29 units of W=1 L=8, which the amplifier's M10 parks at VDDA in
+power-down. IBIAS2 carries about 9 nA, and it alone had to pull those gates down after PD fell.
+With the whole analog core on the bias (``signoff sim signoff/cdc.toml startup``), the second
+amplifier's tail was the last to settle, at 45.7 us at tt, 68.7 us at ss_cold and 27.9 us at
+ff_hot. The bias cell now pulls both lines down from its start-up node ``st`` (MKB1, MKB2 and
+MKEN), so the diodes settle them from below, and the same runs give 22.5, 27.3 and 18.5 us.
+
+Start-up bench with the clock running
+-------------------------------------
+
+The first version of the new start-up bench ran the phase generator from the 20 kHz clock, with
+RST1 and RST2 high, as the core does between PD and START. VMID then missed its 5 mV band long
+after both tails had settled. In steady state each rising clock edge kicks VMID by 5 to 6.5 mV
+through the reset switches. Worse, each amplifier's output stays near VSSA through its first reset
+phase, so the first phase 2 drags the integrator's virtual ground down by up to 0.4 V, and the reset
+after it kicks VMID again. At ff_hot, where both tails were within 2 % by 38 us, VMID moved by
+-54 mV at 50 us and by -27 mV at 75 us. Judged against its own last clock period, VMID settled
+only 74.1, 72.9 and 90.9 us after PD fell at tt, ss_cold and ff_hot, whatever the bias did.
+The bench now holds CLK high, so both integrators stay in reset with their outputs on VMID, which
+is VMID's heaviest load. The integrators' own wake-up is left to the wakeup bench.

@@ -80,11 +80,32 @@ C {lab_pin.sym} 320 210 0 1 {name=l37 lab=st}
 C {lab_pin.sym} 280 240 0 0 {name=l38 lab=nb}
 C {lab_pin.sym} 320 270 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 320 240 0 1 {name=l40 lab=VSSA}
-T {clears st once nb is up, no static current} 390 230 0 0 0.2 0.2 {}
+T {clears st once nb is up, ending the kicks, no static current} 390 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=CST model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 370 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 300 430 0 1 {name=l42 lab=st}
 T {54 fF: kicks st when VDDA ramps with PD low} 390 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 560 0 0 {name=MKB1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 530 0 1 {name=l200 lab=IBIAS1}
+C {lab_pin.sym} 280 560 0 0 {name=l201 lab=st}
+C {lab_pin.sym} 320 590 0 1 {name=l202 lab=ke}
+C {lab_pin.sym} 320 560 0 1 {name=l203 lab=VSSA}
+T {pulls the first OTA's mirror gates off VDDA at release} 390 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 720 0 0 {name=MKB2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 690 0 1 {name=l204 lab=IBIAS2}
+C {lab_pin.sym} 280 720 0 0 {name=l205 lab=st}
+C {lab_pin.sym} 320 750 0 1 {name=l206 lab=ke}
+C {lab_pin.sym} 320 720 0 1 {name=l207 lab=VSSA}
+T {same for the second OTA: its 10 nA alone took 69 us at ss_cold} 390 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 880 0 0 {name=MKEN L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 850 0 1 {name=l208 lab=ke}
+C {lab_pin.sym} 280 880 0 0 {name=l209 lab=pdb}
+C {lab_pin.sym} 320 910 0 1 {name=l210 lab=VSSA}
+C {lab_pin.sym} 320 880 0 1 {name=l211 lab=VSSA}
+T {opens both kicks in power-down, where st is held high} 390 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -1200 0 0 {name=MPB L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 740 -1170 0 1 {name=l43 lab=pb}
