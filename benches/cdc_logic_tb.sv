@@ -135,6 +135,17 @@ module cdc_logic_tb;
 
             always @(dout[lane]) changes++;
 
+            // Reset the integrators in the phase 1 after packets 0 to 3 and 79, and hold them in reset between
+            // conversions. RST1 and RST2 move on the rising edge, so they are read just after it.
+            always @(posedge clk) begin
+                #1;
+                if (pd === 1'b0)
+                    check(Resets, lane, rst1[lane] === rst2[lane]
+                          && rst1[lane] === (packet < 0 || packet < FineFirst || packet == Packets - 1)
+                          && (packet >= 0 || sel[lane] === 16'h0),
+                          $sformatf("packet %0d: RST1 %b RST2 %b SEL %h", packet, rst1[lane], rst2[lane], sel[lane]));
+            end
+
             // Follow the packets from the control outputs just after each falling edge
             always @(negedge clk) begin : sample
                 int units;
@@ -165,12 +176,6 @@ module cdc_logic_tb;
                     else if (packet < 0 || packet == Packets - 1) packet = 0;
                     else packet++;
                     if (base_en[lane] === 1'b1) busy_count[lane]++;
-
-                    // Reset the integrators ahead of packets 0 to 4, and hold them in reset between conversions
-                    check(Resets, lane, rst1[lane] === rst2[lane]
-                          && rst1[lane] === (packet < 0 || packet < FineFirst || packet == Packets - 1)
-                          && (packet >= 0 || sel[lane] === 16'h0),
-                          $sformatf("packet %0d: RST1 %b RST2 %b SEL %h", packet, rst1[lane], rst2[lane], sel[lane]));
 
                     units = $countones(sel[lane]);
                     if (packet >= 0 && packet < FineFirst) begin

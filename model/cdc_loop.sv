@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module cdc_loop #(
-    // Non-overlap gap ahead of phase 2, in ns
+    // Non-overlap gap ahead of each phase, in ns
     parameter real Gap = 500.0
 ) (
     input  logic        clk,
@@ -29,7 +29,7 @@ module cdc_loop #(
     real sampled = 0.0;
     real weighted;
 
-    // Strobe the three comparators, then sample and reset in phase 1
+    // Strobe the three comparators at the start of phase 1
     always @(posedge clk or posedge pd) begin
         if (pd) begin
             comp <= 3'b000;
@@ -41,6 +41,14 @@ module cdc_loop #(
             comp <= {weighted > threshold + offset_high,
                      weighted > offset_mid,
                      weighted > -threshold + offset_low};
+        end
+    end
+
+    // Reset and sample once PHI1 is up. The logic moves RST1 and RST2 on the rising edge, so they are
+    // read a gap later, as the reset windows RST AND PHI1 read them.
+    always @(posedge clk) begin
+        #(Gap);
+        if (!pd) begin
             if (rst1) state1 = 0.0;
             if (rst2) state2 = 0.0;
             sampled = state1;

@@ -27,7 +27,7 @@ module cdc_core_model #(
     localparam real Pi = 3.141592653589793;
     localparam real Boltzmann = 1.380649e-23;
 
-    // Non-overlap gap from the falling clock edge to S2 closing, in ns
+    // Non-overlap gap from either clock edge to the next phase, in ns
     localparam real Gap = 500.0;
 
     // Flicker noise as a sum of first-order processes, two a decade
@@ -165,7 +165,7 @@ module cdc_core_model #(
         end
     end
 
-    // End phase 2, strobe, reset and sample v1 onto Cs2 in phase 1
+    // End phase 2 and strobe at the start of phase 1
     always @(posedge clk or posedge pd) begin
         if (pd) begin
             {compl, compm, comph} <= 3'b000;
@@ -212,7 +212,14 @@ module cdc_core_model #(
             {compl, compm, comph} <= {2.0 * v1 + 3.0 * v2 > compl_threshold,
                                       2.0 * v1 + 3.0 * v2 > compm_threshold,
                                       2.0 * v1 + 3.0 * v2 > comph_threshold};
+        end
+    end
 
+    // Reset and sample once PHI1 is up. The logic moves RST1 and RST2 on the rising edge, so they are
+    // read a gap later, as the reset windows RST AND PHI1 read them.
+    always @(posedge clk) begin
+        #(Gap);
+        if (!pd) begin
             // A released reset leaves each output at its OTA's offset
             if (rst1) v1 = ota1_offset * ota1_gain / (ota1_gain + 1.0);
             if (rst2) v2 = ota2_offset * ota2_gain / (ota2_gain + 1.0);

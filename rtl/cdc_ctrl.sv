@@ -94,6 +94,19 @@ module cdc_ctrl (
         end
     end
 
+    // Reset both integrators in the phase 1 after packets 0 to 3 and 79, and while idle. The reset
+    // windows are RST AND PHI1, and PHI1 is still high for up to 35 ns after CLK falls, so RST moves
+    // only at the rising edge, while PHI1 is low.
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            rst1 <= 1'b1;
+            rst2 <= 1'b1;
+        end else begin
+            rst1 <= !active || packet < FineFirst || packet == Packets - 1;
+            rst2 <= !active || packet < FineFirst || packet == Packets - 1;
+        end
+    end
+
     assign exc_en = armed;
 
     // Hold the estimate's operands still until the last decision, so its adders switch once a
@@ -129,8 +142,6 @@ module cdc_ctrl (
             pinned <= '0;
             sum1 <= '0;
             sum2 <= '0;
-            rst1 <= 1'b1;
-            rst2 <= 1'b1;
             dout <= '0;
             drdy <= 1'b0;
         end else begin
@@ -201,14 +212,8 @@ module cdc_ctrl (
 
                 // Rotate the units only in the fine step, from 0 in every conversion
                 first <= (next <= FineFirst) ? 4'd0 : first + units_now[3:0];
-
-                // Reset both integrators ahead of packets 0 to 4
-                rst1 <= next < FineFirst || next == Packets - 1;
-                rst2 <= next < FineFirst || next == Packets - 1;
             end else if (!(active && packet != Packets - 1)) begin
                 units_now <= '0;
-                rst1 <= 1'b1;
-                rst2 <= 1'b1;
             end
         end
     end

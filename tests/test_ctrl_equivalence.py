@@ -40,6 +40,8 @@ def read_count(text, name):
 
 @pytest.mark.parametrize("seed", [1, 7])
 def test_outputs_match_the_reference(tmp_path, seed):
+    # Every output is compared after each edge and before the next, except RST1 and RST2, which now
+    # move on the rising edge and are compared in phase 1 alone, where the reset windows use them
     text = run_bench(tmp_path, 600, seed)
     assert read_count(text, "mismatches") == 0
     assert read_count(text, "unknowns") == 0
@@ -50,6 +52,12 @@ def test_outputs_match_the_reference(tmp_path, seed):
     assert conversions == 600
     assert ends > 0 and power_downs > 0
     assert cycles > 80 * conversions
+
+
+def test_bench_sees_a_reset_in_the_wrong_phase_1(tmp_path):
+    # RST1 and RST2 are compared in phase 1 alone, since they move half a cycle after the reference's
+    text = run_bench(tmp_path, 100, 1, change=("rst1 <= next < FineFirst", "rst1 <= next <= FineFirst"))
+    assert read_count(text, "mismatches") > 0
 
 
 def test_bench_sees_a_longer_end_run(tmp_path):

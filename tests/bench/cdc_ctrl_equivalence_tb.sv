@@ -63,9 +63,10 @@ module cdc_ctrl_equivalence_tb;
 
     always #(Period / 2) clk = ~clk;
 
-    // Compare every output, unknowns included
-    wire [35:0] outputs = {sel, base_en, exc_en, rst1, rst2, dout, drdy};
-    wire [35:0] outputs_ref = {sel_ref, base_en_ref, exc_en_ref, rst1_ref, rst2_ref, dout_ref, drdy_ref};
+    // Compare every output, unknowns included. RST1 and RST2 now move on the rising edge, half a
+    // cycle after the reference's, and the core uses them only while PHI1 is high, so they are
+    // compared only while CLK is high. The host moves PD in phase 1 too.
+    logic [35:0] outputs, outputs_ref;
 
     longint samples = 0;
     longint cycles = 0;
@@ -77,6 +78,8 @@ module cdc_ctrl_equivalence_tb;
     bit watching = 1'b0;
 
     task automatic compare(input string where);
+        outputs = {sel, base_en, exc_en, rst1 | !clk, rst2 | !clk, dout, drdy};
+        outputs_ref = {sel_ref, base_en_ref, exc_en_ref, rst1_ref | !clk, rst2_ref | !clk, dout_ref, drdy_ref};
         samples++;
         if (outputs !== outputs_ref) begin
             mismatches++;
