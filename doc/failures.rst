@@ -504,3 +504,22 @@ tt, against -141.2 mV), so the model now takes its thresholds from the quantizer
 The outer comparators also answer to how y splits between v1 and v2: a millivolt of v2 moves the
 lower threshold by about 8 mV, because the pair with the higher gate voltage takes more of the
 tail current. That is not fixed.
+
+Reset windows opened outside their phase 1
+------------------------------------------
+
+The phase generator opens each integrator's reset window as R1 = RST1 AND PHI1 (R2 likewise). The
+logic registered RST1 and RST2 on the falling CLK edge, but PHI1 stays high for 15 to 35 ns after
+CLK falls, so on the edge that starts packet 79 both windows opened in the phase 1 of packet 78,
+which is not meant to reset, and v1 lost about 7 % of its state at ss_cold just before the last
+strobe. The phases bench held RST1 constant and RST2 low, and the model read the resets on the
+rising edge, so no run saw it.
+
+The phases bench now drives RST1 and RST2 as the logic's bridge does and prints
+``reset_outside_ns``, the longest part of either window outside the phase 1 that is meant to
+reset. With the requests moved 1 ns after CLK falls, as the old logic moved them (a copy of the
+bench with ``rst_low=6u rst_high=35.031u rst_end=85.031u``, run by hand from the run folders of
+``signoff sim signoff/cdc.toml phases``), it read 16.7 ns at ff_hot, 21.8 ns at tt and 29.8 ns at
+ss_cold. The logic now registers RST1 and RST2 on the rising edge, while PHI1 is low, from the
+packet that the falling edge set, and the bench reads 0 ns at all three corners. The windows in
+phase 1 are the ones that the old logic opened.

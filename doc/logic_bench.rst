@@ -94,7 +94,8 @@ check is judged in each lane, and a check that was never evaluated counts as fai
    * - fine_levels
      - The first fine packet takes ``k`` units, 1 to 14, and the others ``k - 1`` to ``k + 2``.
    * - resets
-     - RST1 and RST2 are high ahead of packets 0 to 4 and between conversions, and low otherwise.
+     - Just after each rising edge, RST1 and RST2 are high after packets 0 to 3 and 79 and between
+       conversions, and low otherwise.
    * - sequence
      - The bench reached its end.
 
@@ -146,6 +147,12 @@ CLK, PD, START and COMP from reset. The bench compares SEL, BASE_EN, EXC_EN, RST
 DRDY 2 ns after every clock edge, 1 ns before the next one and 2 ns after every change of PD, and
 counts every difference, unknowns included, in ``mismatches``. An output that is unknown in both
 designs after the first reset is counted in ``unknowns``. Both must read 0.
+
+RST1 and RST2 are the exception. They now move on the rising edge, half a cycle after the previous
+logic's, so that a reset window never opens while PHI1 is still high after CLK falls. The phase
+generator uses them only in phase 1, so the bench compares them only while CLK is high.
+``test_bench_sees_a_reset_in_the_wrong_phase_1`` shows that a reset in the wrong phase 1 is
+still counted.
 
 START and PD change 1 to 499 ns after a rising edge, and COMP 1 to 999 ns after it, as the
 constraints of the flow allow. In about one cycle in 500, PD is raised for one to three periods,

@@ -59,8 +59,9 @@ VSSA, about 10 fF of input per mV. The second integrator follows the same equati
 is clipped at ``headroom`` from either rail.
 
 At the start of phase 1 the three comparators take ``y = 2 v1 + 3 v2`` against their thresholds,
-each threshold holding its comparator's offset. A reset then leaves each output at its OTA's offset,
-``vos A / (A + 1)``, and Cs2 samples ``v1``.
+each threshold holding its comparator's offset. The 0.5 us gap later, the model reads RST1 and RST2
+as the logic holds them in that phase 1 (the logic moves them on the rising edge). A reset then
+leaves each output at its OTA's offset, ``vos A / (A + 1)``, and Cs2 samples ``v1``.
 
 Noise is off unless ``+noise=1``. Each packet then adds:
 
