@@ -63,24 +63,31 @@ Constraints
 -----------
 
 ``flow/cdc_ctrl.sdc`` constrains the logic as the macro runs. The clock has a period of 50 us and
-a 50 % duty. The logic updates SEL, BASE_EN, RST1, RST2, DOUT and DRDY on the falling edge and
-EXC_EN on the rising edge.
+a 50 % duty. The logic updates SEL, BASE_EN, DOUT and DRDY on the falling edge and EXC_EN, RST1
+and RST2 on the rising edge.
 
-====================================== =========================================================
-Ports                                  Constraint
-====================================== =========================================================
-CLK                                    50 us period, rising edge at 0, falling edge at 25 us
-COMP[2:0]                              change within 1 us after a rising edge (strobe and latch)
-START, PD                              change within 0.5 us after a rising edge (host on CLK)
-SEL, BASE_EN, RST1, RST2, DOUT, DRDY   settle within 0.5 us after the falling edge
-EXC_EN                                 settles within 0.5 us after the rising edge
-every input                            driven by a ``buf_2``
-every output                           20 fF load
-====================================== =========================================================
+====================== =========================================================================
+Ports                  Constraint
+====================== =========================================================================
+CLK                    50 us period, rising edge at 0, falling edge at 25 us
+COMP[2:0]              change within 1 us after a rising edge (strobe and latch)
+START, PD              change within 0.5 us after a rising edge (host on CLK)
+SEL, BASE_EN           settle within 88 ns after the falling edge, before the plates move
+RST1, RST2             settle within 32 ns after the rising edge, before PHI1 rises
+EXC_EN                 settles within 56 ns after the rising edge, before PHI1P rises
+DOUT, DRDY             settle within 24.5 us after the falling edge, before the host's rising edge
+every input            driven by a ``buf_2``
+every output           20 fF load
+====================== =========================================================================
 
-The 0.5 us output budget is the non-overlap gap that follows each clock edge, so every enable is
-settled before the phase that uses it begins. PD is an asynchronous clear. You must release it
-away from a falling edge, otherwise some registers leave reset on that edge and others do not.
+Each output budget is the time from its clock edge to the analog event that first uses it, at
+ff_hot, less a margin of 10 ns. The phases bench times those events from CLK at the phase
+generator's input (``signoff sim signoff/cdc.toml phases --corner ff_hot``): PHI2 rises and the
+plates move 98.2 ns after CLK falls, PHI1 rises 42.4 ns and PHI1P 66.9 ns after CLK rises
+(136.2, 59.1 and 90.2 ns at tt, 223.6, 98.8 and 146.1 ns at ss_cold). The host is taken to read
+DRDY and DOUT on the rising edge that follows DRDY's, with the same 0.5 us gap as START and PD.
+PD is an asynchronous clear. You must release it away from a clock edge, otherwise some registers
+leave reset on that edge and others do not.
 
 Figures
 -------
@@ -110,20 +117,22 @@ The figures below come from ``signoff sim signoff/cdc.toml flow --corner tt --sa
 ======================================= ============ ====================
 Row or figure                           Limit        Result
 ======================================= ============ ====================
-Setup slack (logic_setup_slack)         at least 0   490.20 ns, slow
-Hold slack (logic_hold_slack)           at least 0   0.255 ns, fast
+Setup slack (logic_setup_slack)         at least 0   28.90 ns, slow
+Hold slack (logic_hold_slack)           at least 0   0.262 ns, fast
 Routing violations                      0            0
 Slew, capacitance and fanout            0            0
 Power at typical, one conversion        0.3 uW       0.188 uW
-Leakage at typical                                   0.010 uW
+Leakage at typical                                   0.0095 uW
 Utilization                                          33 %
-Cells                                                1620
+Cells                                                1585
 Flip-flops                                           65
-Run time                                             10.5 CPU-min, 6.9 min
+Run time                                             18.4 CPU-min, 11.6 min
 ======================================= ============ ====================
 
-The setup slack is that of the outputs against their 0.5 us budget, and the worst path ends at
-SEL, which is decoded from registers. The flow repairs hold to a margin of 0.1 ns. Most of the
+The setup slack is that of the outputs against their budgets, and the worst path runs from the
+reset flip-flop to RST1 against its 32 ns. Synthesis keeps one flip-flop for RST1 and RST2, which
+are equal. The run time was taken with two conversions and two other workers' runs on the same
+8 cores. The flow repairs hold to a margin of 0.1 ns. Most of the
 run time is routing.
 
 The power splits as follows, in nW at typical, against the previous logic and flow:

@@ -19,20 +19,38 @@ set_input_delay -clock clk -min 0 [get_ports {comp[*]}]
 
 # Host inputs
 # START and PD are taken to come from a host clocked by CLK that changes them on the rising edge
-# and settles them within the gap. Released near a falling edge, PD would let some registers of
+# and settles them within the gap. Released near a clock edge, PD would let some registers of
 # the packet sequence leave reset on that edge and others not.
 set_input_delay -clock clk -max $gap [get_ports {start pd}]
 set_input_delay -clock clk -min 0 [get_ports {start pd}]
 
 # Outputs
-# Every output must settle within the non-overlap gap after the edge that launches it. The
-# budget is therefore the period less the gap, counted to the same edge one period later.
+# Each output must settle before the analog event that first uses it, timed by the phases bench at
+# ff_hot from CLK at the phase generator (run phases, ff_hot): the plates move 98.2 ns after CLK
+# falls, PHI1 rises 42.4 ns and PHI1P 66.9 ns after CLK rises. The margin covers the output's edge
+# into the analog gates, which the co-simulation bridge takes as 1 ns of delay and 1 ns of edge.
 # Nothing downstream latches them, so the hold side only asks that they move after the edge.
-set falling_outputs [get_ports {sel[*] base_en rst1 rst2 dout[*] drdy}]
-set_output_delay -clock clk -clock_fall -max [expr {$period - $gap}] $falling_outputs
-set_output_delay -clock clk -clock_fall -min 0 $falling_outputs
-set_output_delay -clock clk -max [expr {$period - $gap}] [get_ports exc_en]
+set margin 10
+set plates_ns 98
+set phi1_ns 42
+set phi1p_ns 66
+
+# SEL and BASE_EN set the plate drivers when PHI2 rises. They are captured on the same falling edge
+# that launches them, written as one period less the budget.
+set plate_outputs [get_ports {sel[*] base_en}]
+set_output_delay -clock clk -clock_fall -max [expr {$period - ($plates_ns - $margin)}] $plate_outputs
+set_output_delay -clock clk -clock_fall -min 0 $plate_outputs
+
+# RST1 and RST2 open the reset windows with PHI1, and EXC_EN sets the excitation driver with PHI1P
+set_output_delay -clock clk -max [expr {$period - ($phi1_ns - $margin)}] [get_ports {rst1 rst2}]
+set_output_delay -clock clk -min 0 [get_ports {rst1 rst2}]
+set_output_delay -clock clk -max [expr {$period - ($phi1p_ns - $margin)}] [get_ports exc_en]
 set_output_delay -clock clk -min 0 [get_ports exc_en]
+
+# DOUT and DRDY move on the falling edge and are read by the host on the next rising edge of CLK,
+# which takes them within the gap like START and PD
+set_output_delay -clock clk -max $gap [get_ports {dout[*] drdy}]
+set_output_delay -clock clk -min 0 [get_ports {dout[*] drdy}]
 
 # Derates on cells and nets
 set_timing_derate -early 0.95
