@@ -131,8 +131,8 @@ Run time                                             18.4 CPU-min, 11.6 min
 
 The setup slack is that of the outputs against their budgets, and the worst path runs from the
 reset flip-flop to RST1 against its 32 ns. Synthesis keeps one flip-flop for RST1 and RST2, which
-are equal. The run time was taken with two conversions and two other workers' runs on the same
-8 cores. The flow repairs hold to a margin of 0.1 ns. Most of the
+are equal. The run shared the 8 cores with four ngspice runs, which lengthened its times. The
+flow repairs hold to a margin of 0.1 ns. Most of the
 run time is routing.
 
 The power splits as follows, in nW at typical, against the previous logic and flow:
