@@ -65,9 +65,11 @@ c7 r2 0 10f
 .meas tran plate_low_settled trig v(platel) val={0.05*vdd} td=55u fall=1 targ v(strobed) val={0.1*vdd} td=55u rise=1
 .meas tran plate_low_settled_ns param='plate_low_settled*1e9'
 .meas tran charge integ i(vdd) from=60u to=110u
+.meas tran charge_pc param='-charge*1e12'
 
-* reset windows outside the phase 1 meant to reset, the one from 60 us, after power-down is released.
-* A window counts before PHI1 rises there, and its tail is allowed until 100 ns after CLK falls.
+* reset windows outside the phase 1 meant to reset, the one from 60 us, once power-down is released.
+* A window counts before PHI1 rises there, and its tail after PHI1 falls is allowed until 100 ns
+* after CLK falls.
 bmeant meant 0 v='u(time - 60u) * u(85.13u - time)'
 bfirst first 0 v='u(72.5u - time)'
 bstray1 stray1 0 v='u(time - 6u) * u(v(r1) - {vdd/2}) * (1 - v(meant) * (1 - v(first) * u({vdd/2} - v(phi1))))'
@@ -88,5 +90,4 @@ bstray2 stray2 0 v='u(time - 6u) * u(v(r2) - {vdd/2}) * (1 - v(meant) * (1 - v(f
 .meas tran clk_to_s1_ns param='clk_to_s1*1e9'
 .meas tran clk_to_exc trig v(clk) val={vdd/2} td=55u rise=1 targ v(phi1p) val={vdd/2} td=55u rise=1
 .meas tran clk_to_exc_ns param='clk_to_exc*1e9'
-.meas tran charge_pc param='-charge*1e12'
 .end
