@@ -523,3 +523,6 @@ bench with ``rst_low=6u rst_high=35.031u rst_end=85.031u``, run by hand from the
 ss_cold. The logic now registers RST1 and RST2 on the rising edge, while PHI1 is low, from the
 packet that the falling edge set, and the bench reads 0 ns at all three corners. The windows in
 phase 1 are the ones that the old logic opened.
+A conversion set at tt with the new logic (``signoff sim signoff/cdc.toml convert --corner tt
+--samples 0``) read 3303, 6798 and 10292 at 4.5, 6.0 and 7.5 pF, against 3304, 6798 and 10293
+before, with -6.46 fF at 6.0 pF and a nonlinearity of 0.21 fF. The other corners were not run.
