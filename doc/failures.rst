@@ -530,3 +530,25 @@ after it kicks VMID again. At ff_hot, where both tails were within 2 % by 38 us,
 only 74.1, 72.9 and 90.9 us after PD fell at tt, ss_cold and ff_hot, whatever the bias did.
 The bench now holds CLK high, so both integrators stay in reset with their outputs on VMID, which
 is VMID's heaviest load. The integrators' own wake-up is left to the wakeup bench.
+
+Reset windows opened outside their phase 1
+------------------------------------------
+
+The phase generator opens each integrator's reset window as R1 = RST1 AND PHI1 (R2 likewise). The
+logic registered RST1 and RST2 on the falling CLK edge, but PHI1 stays high for 15 to 35 ns after
+CLK falls, so on the edge that starts packet 79 both windows opened in the phase 1 of packet 78,
+which is not meant to reset, and v1 lost about 7 % of its state at ss_cold just before the last
+strobe. The phases bench held RST1 constant and RST2 low, and the model read the resets on the
+rising edge, so no run saw it.
+
+The phases bench now drives RST1 and RST2 as the logic's bridge does and prints
+``reset_outside_ns``, the longest part of either window outside the phase 1 that is meant to
+reset. With the requests moved 1 ns after CLK falls, as the old logic moved them (a copy of the
+bench with ``rst_low=6u rst_high=35.031u rst_end=85.031u``, run by hand from the run folders of
+``signoff sim signoff/cdc.toml phases``), it read 16.7 ns at ff_hot, 21.8 ns at tt and 29.8 ns at
+ss_cold. The logic now registers RST1 and RST2 on the rising edge, while PHI1 is low, from the
+packet that the falling edge set, and the bench reads 0 ns at all three corners. The windows in
+phase 1 are the ones that the old logic opened.
+A conversion set at tt with the new logic (``signoff sim signoff/cdc.toml convert --corner tt
+--samples 0``) read 3303, 6798 and 10292 at 4.5, 6.0 and 7.5 pF, against 3304, 6798 and 10293
+before, with -6.46 fF at 6.0 pF and a nonlinearity of 0.21 fF. The other corners were not run.
