@@ -45,8 +45,11 @@ xsensor exc sns cdc_sensor cx={cx}
 xint1 vdda 0 vg1 v1 vmid ib1 pd r1 r1b amp1 amp1 cdc_int1
 xint2 vdda 0 v1 v2 vmid ib2 pd phi1 phi2e r2 r2b amp2 amp2 cdc_int2
 
-.option klu bypass=1
-.tran 1u 395u 0 5u
+* Steps of at most 0.2 us and no device bypass: with 5 us steps and bypass, the virtual ground at
+* the end of phase 2 wandered by 0.6 mV from packet to packet at ss_cold and the charge moved by
+* 0.5 fC a packet at tt
+.option klu
+.tran 0.1u 395u 0 0.2u
 .save v(v1) v(vmid) v(vg1)
 
 * v1 in phase 1 after the packets at 50 and 100 us, and after five more; the virtual ground at the

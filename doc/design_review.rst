@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by readers who had no part in it. They worked concrete cases
 through it and recomputed its budgets, without simulating a circuit. A second review of the plan
 added three cases (R2-1 to R2-3), and a review of the four-level fine step added five more (R3-1 to
-R3-5). The table keeps each finding, its fix and the run that now covers
+R3-5). Later reviews of the landed design follow the table. The table keeps each finding, its fix and the run that now covers
 it. The runs are those of ``signoff/cdc.toml``. Every figure they give comes from the schematic,
 with the capacitor bank extracted from its layout.
 
@@ -24,7 +24,7 @@ with the capacitor bank extracted from its layout.
      - The code adds the decision that the strobe takes on the last packet, weighted by 1.5
        feedback units, which brings the ideal-loop peak to 0.55 fF over 4 to 8 pF. The fine step
        has 76 packets (cycles 4 to 79).
-     - ``convert.nonlinearity_ff``; the ``inl`` row once the model exists
+     - ``convert.nonlinearity_ff``; the ``inl`` row
    * - DR-2
      - A delaying second integrator with Cs2 = Cint2 and 2 : 1 comparator weights swings past the
        supply.
@@ -95,8 +95,8 @@ with the capacitor bank extracted from its layout.
      - serious
      - The four-level fine step (R3-1, R3-2) reads the final residue more finely, with the budget
        redone with code rounding and the cap-high unit. The nonlinearity row is met at every corner
-       on transistors (0.48 fF worst, ss_cold).
-     - ``convert.nonlinearity_ff``; the ``inl`` row once the model exists
+       on transistors, with the figures that the README gives from the last CI run.
+     - ``convert.nonlinearity_ff``; the ``inl`` row
    * - R2-3
      - A single conversion followed by power-down had no defined end and could lose its code.
      - moderate
@@ -113,7 +113,7 @@ with the capacitor bank extracted from its layout.
      - A four-level fine quantizer: three comparators, ``D = k - 1 + L``, and the estimate from the
        cascade-of-integrators sum and the last two levels.
      - ``tests/test_ideal_loop.py`` at the unit of each corner; ``convert.nonlinearity_ff``; the
-       ``inl`` row once the model exists
+       ``inl`` row
    * - R3-2
      - The INL budget left 0.6 fF to analog errors, but rounding at both end points and at the worst
        code adds up to one code step.
@@ -122,7 +122,7 @@ with the capacitor bank extracted from its layout.
        fitted on the ideal loop (``scripts/fit_estimate.py``). The ideal loop reaches 0.39 fF at tt,
        0.53 fF at the cap-high unit and 0.41 fF at the cap-low unit, rounding included, so the
        0.46 fF that the plan budgets is missed at cap high.
-     - ``tests/test_ideal_loop.py``; the ``inl`` row once the model exists
+     - ``tests/test_ideal_loop.py``; the ``inl`` row
    * - R3-3
      - Three comparators kick v1 and v2 three times as hard, while each copy of VMID was sized for
        one comparator.
@@ -147,7 +147,7 @@ with the capacitor bank extracted from its layout.
      - The logic forces 0 or 16383 where ``k`` is 1 or 14 and the last eight strobes all kept ``D``
        at 0 or 16.
      - ``tests/test_ideal_loop.py`` reads 2.5 pF and 12 pF as 0 and 16383 at the unit of each corner;
-       the logic bench once it exists
+       the logic bench, ``benches/cdc_logic_tb.sv``
 
 Review of the threshold plates and the integrator ports
 -------------------------------------------------------
@@ -206,12 +206,157 @@ SWIN are joined in the core and in every model deck; and the stability bench's o
 fixture holds each OTA at balance (-0.76 and -0.45 mV at the virtual grounds at ff_hot) with loads
 that match the core.
 
+Review of the landed third release
+----------------------------------
+
+The third release was reviewed by a reader who had no part in it. The reader read the netlists,
+the benches and the results, reran short benches with the blocks' real neighbours one corner at a
+time, ran conversions at two crossed corners and profiled a conversion. Its findings are R4-1 to
+R4-7, with the failing cases as that review measured them. The runs that now cover them are those
+of ``signoff/cdc.toml`` unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The start-up bench loaded IBIAS1 and IBIAS2 with one small PMOS diode each. In the core each
+       line drives a whole amplifier's mirror gates (29 units of W=1 L=8), parked at VDDA in
+       power-down, and with both amplifiers on the bias OTA2's tail settled within 2 % only after
+       67.4 us at ss_cold, 45.4 us at tt and 27.7 us at ff_hot, against 50 us.
+     - serious
+     - The start-up bench holds the whole analog core with CLK held high and times the last of VMID
+       (5 mV) and both tail currents (2 %). The bias cell pulls both lines down from its start-up
+       node at release (MKB1, MKB2, opened in power-down by MKEN), so the diodes settle them from
+       below.
+     - ``startup.settle_us`` against ``bias_startup``; ``bias_kick_on_nb`` still caught
+   * - R4-2
+     - The wake-up bench armed its conversion 125 us after PD fell, 25 us later than the datasheet
+       allows.
+     - moderate
+     - PD falls on the rising edge at 4975 us and START is taken on the rising edge at 5075 us,
+       two periods later.
+     - ``wakeup.wake_error_ff`` against ``wake_up``
+   * - R4-3
+     - The logic set RST1 and RST2 on the falling CLK edge while PHI1 was still high for 15.8 to
+       33.3 ns, so a reset window opened in the phase 1 of packet 78 and v1 lost 7 % of its state
+       before the last strobe. The phases bench held the resets constant, the model reset on the
+       rising edge, and the falling-edge outputs were budgeted 500 ns against about 95 ns.
+     - moderate
+     - The logic sets RST1 and RST2 on the rising edge, while PHI1 is low. The phases bench drives
+       them as the logic does and has a defined starting state, the model reads them in phase 1,
+       and each output's budget ends 10 ns before the analog event that first uses it at ff_hot.
+     - ``phases.reset_outside_ns`` against ``reset_outside_phase``; ``flow.setup_slack_ns``
+       against ``logic_setup_slack``
+   * - R4-4
+     - The model's switch charge came from a packet run at about 6.15 pF, next to the 6.0 pF point
+       of ``model_agreement``.
+     - moderate
+     - The packet deck runs at about 4.4 and 7.9 pF and the model takes the mean. The capacitance
+       deck holds a 4.0 pF sensor. ``doc/model.rst`` names each run.
+     - ``model.agree_ff`` against ``model_agreement``
+   * - R4-5
+     - The datasheet said that lead capacitance does not enter the reading, and only 1 pF on each
+       lead had been simulated.
+     - moderate
+     - The sensor model has a capacitance parameter for each lead, and ``make leads`` converts
+       4.5, 6.0 and 7.5 pF at tt with 5 and 10 pF leads. The datasheet gives how each lead enters
+       the reading.
+     - ``doc/leads.rst``, outside CI; a row follows with the next margin work
+   * - R4-6
+     - A conversion at ff_lv_hot swung v1 by 0.46 V against the project's 0.35 V row, and the
+       crossed corners ran short benches only.
+     - moderate
+     - ``make crossed`` also converts at ss_hv_cold, ss_lv_hot, ff_lv_hot and ff_hv_cold.
+     - ``doc/crossed_corners.rst``, outside CI
+   * - R4-7
+     - A conversion costs 7 to 10 CPU-minutes, and CI takes 62 minutes on 8 cores and about
+       387 CPU-minutes in all.
+     - serious
+     - Not fixed in this release.
+     - the rows ``conversion_cpu_time`` and ``ci_time`` in ``signoff/pending``
+
+Review of the repairs
+---------------------
+
+The repairs of R4-1, R4-3 and R4-4 were reviewed by a reader who had no part in them. The reader
+read the logic, the model, the constraints and the benches, ran the phases bench at ss_cold and at
+the crossed corner ff_hv_cold, the start-up bench at ss_cold, the power-down bench at ff_hot and
+the logic bench, and reran the decks that signoff wrote by hand with changed reset edges, short PD
+pulses, the clock running and finer time steps. The reader ran no conversion. Its findings are
+RV-1 to RV-6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The model took the mean of the two packet runs' charges and offsets, which is one fit at
+       their midpoint of about 6.15 pF. At ss_cold its charge a packet was 1.3 fC off at 4.9 pF
+       and -1.9 fC off at 8.9 pF, with the slope against the node of the wrong sign.
+     - moderate
+     - The bench fits the line ``Qsw + Cp vos`` through the two runs, so the model meets both.
+     - ``model.agree_ff`` against ``model_agreement``; ``tests/test_model.py``
+   * - RV-2
+     - The packet deck ran with 5 us steps and bypass, so its virtual ground wandered by 0.6 mV
+       from packet to packet at ss_cold and its charge moved by 0.5 fC a packet at tt.
+     - moderate
+     - Steps of at most 0.2 us and no bypass. Halving the step moves each residue by less than
+       0.02 fC at tt.
+     - the packet runs of ``model``
+   * - RV-3
+     - The datasheet and README still gave the old start-up time of 10.2 us.
+     - moderate
+     - Restated from the new bench.
+     - ``startup.settle_us`` in the README and datasheet
+   * - RV-4
+     - The kick overdrives both amplifiers for about 200 ns (tail currents of 4 to 6 uA against
+       25 to 127 nA) and lifts VMID to 0.88 V at ss_cold and 1.22 V at ff_hot, so VMID now settles
+       in 21.7 us at ss_cold against 10.2 us before.
+     - minor
+     - Not changed. The kick ends by itself within 0.2 us, no node leaves the supplies, and the
+       start-up row holds with its margin.
+     - ``startup.settle_us``
+   * - RV-5
+     - The output budgets were taken at ff_hot, but the phase events come earlier at the crossed
+       corner ff_hv_cold (PHI1 at 39.4 ns, PHI1P at 59.7 ns and the plates at 92.5 ns, against
+       42.4, 66.9 and 98.2 ns), which cut the 10 ns margin to 3.7 ns.
+     - minor
+     - The budgets are taken at ff_hv_cold.
+     - ``flow.setup_slack_ns`` against ``logic_setup_slack``
+   * - RV-6
+     - No conversion, wake-up or model run had been made on the merged repairs.
+     - moderate
+     - The whole of ``signoff/cdc.toml`` is run in CI on the merged design.
+     - the README's results
+
+Cases worked that found nothing: the reset rule ``!active || packet < 4 || packet == 79`` resets
+the phase 1 after packets 0 to 3 and 79 and in idle, and no other (logic bench, 5978 evaluations a
+lane, none failed); PD released near either edge leaves RST1 and RST2 high until a rising edge;
+``reset_outside_ns`` is 0 at ss_cold and ff_hv_cold, and a reset request moved 42 ns after CLK
+rises at ff_hv_cold would open a 7.3 ns stray window, against 3.1 ns for the routed logic; the
+last strobe comes 26.1 ns (ss_cold) and 10.5 ns (ff_hv_cold) before its reset window; PD pulses of
+10, 15 and 30 ns restart the bias in 26.9 to 27.3 us; the kick transistors leak 1.6 pA once ``st``
+has fallen; the power-down current is 6.51 nA at ff_hot; with the clock running, both tails are
+within 0.1 % and VMID within its steady clock ripple 100 us after PD falls; and no other run that
+feeds the model is taken at 6.0 pF.
+
 Changes made after the review
 -----------------------------
 
 These details of the plan changed during design, and two budgets grew. They are listed so that the
-next review can check them against the same cases. Only the strobe driver and the integrators'
-ports have been reviewed since, as above.
+next review can check them against the same cases. Only the strobe driver, the integrators'
+ports and the repairs of R4-1, R4-3 and R4-4 have been reviewed since, as above.
 
 * The three comparators are strobed by a buffered copy of the phase generator's strobe, about
   10 ns later (``cdc_strobe_driver``), so they are strobed 20 ns after S2 opens and 14.5 ns before S1
@@ -221,6 +366,7 @@ ports have been reviewed since, as above.
 * Each comparator latch carries 100 fF on each output, which slows it to about 7 ns, so the
   transient solver follows every decision.
 * The logic has a seventh output, EXC_EN, armed on the rising clock edge, so EXC is still in idle.
+* RST1 and RST2 move on the rising clock edge, while PHI1 is low (R4-3).
 * Every bottom-plate edge has the same time constant (one weak driver per 0.45 pF of plate), so the
   sense node sees little more than the net packet, rather than EXC leading or lagging the plates.
 * Each integrator brings out its amplifier output and its series switch's input as two ports,

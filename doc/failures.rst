@@ -552,3 +552,28 @@ phase 1 are the ones that the old logic opened.
 A conversion set at tt with the new logic (``signoff sim signoff/cdc.toml convert --corner tt
 --samples 0``) read 3303, 6798 and 10292 at 4.5, 6.0 and 7.5 pF, against 3304, 6798 and 10293
 before, with -6.46 fF at 6.0 pF and a nonlinearity of 0.21 fF. The other corners were not run.
+
+Model fit taken at the agreement point
+--------------------------------------
+
+The model's switch charge and OTA1's in-loop offset came from one packet run with seven units,
+whose sensor of about 6.15 pF sat next to the 6.0 pF point where ``model_agreement`` compares the
+model with the transistors. The packet deck was first moved to two runs, with 3 and 11 units
+(about 4.4 and 7.9 pF), and the model took the mean of their charges and offsets. That is the same
+as one fit at the midpoint, about 6.15 pF, so the agreement was still built in, and at ss_cold the
+mean gave the model's charge a slope of the wrong sign against the node's capacitance (+1.3 fC a
+packet off at 4.9 pF and -1.9 fC at 8.9 pF, in hand runs with a converged step). The bench now fits
+the line ``Qsw + Cp vos`` through the two runs' residues, so the model meets both runs and 6.0 pF
+lies between them.
+
+Packet deck with the conversion's time step
+-------------------------------------------
+
+The packet deck ran with the conversion decks' 5 us maximum step and device bypass. Its virtual
+ground at the end of phase 2 wandered by up to 0.6 mV from packet to packet at ss_cold, and at tt
+the residue moved by 0.5 fC a packet against a 0.2 us step. With the two-run line above, the
+5 us deck gave an in-loop offset of -0.21 mV at tt where the virtual ground reads -0.56 to
+-0.60 mV. The deck now runs with steps of at most 0.2 us and no bypass. At tt, 0.2 and 0.1 us steps
+give residues within 0.02 fC of each other and a slope of -0.602 and -0.609 mV, which matches the
+virtual ground (hand runs of the deck that ``signoff sim signoff/cdc.toml model --corner tt``
+wrote). Each packet run then takes under 2 CPU-minutes.

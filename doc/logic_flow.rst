@@ -72,19 +72,20 @@ Ports                  Constraint
 CLK                    50 us period, rising edge at 0, falling edge at 25 us
 COMP[2:0]              change within 1 us after a rising edge (strobe and latch)
 START, PD              change within 0.5 us after a rising edge (host on CLK)
-SEL, BASE_EN           settle within 88 ns after the falling edge, before the plates move
-RST1, RST2             settle within 32 ns after the rising edge, before PHI1 rises
-EXC_EN                 settles within 56 ns after the rising edge, before PHI1P rises
+SEL, BASE_EN           settle within 82 ns after the falling edge, before the plates move
+RST1, RST2             settle within 29 ns after the rising edge, before PHI1 rises
+EXC_EN                 settles within 49 ns after the rising edge, before PHI1P rises
 DOUT, DRDY             settle within 24.5 us after the falling edge, before the host's rising edge
 every input            driven by a ``buf_2``
 every output           20 fF load
 ====================== =========================================================================
 
-Each output budget is the time from its clock edge to the analog event that first uses it, at
-ff_hot, less a margin of 10 ns. The phases bench times those events from CLK at the phase
-generator's input (``signoff sim signoff/cdc.toml phases --corner ff_hot``): PHI2 rises and the
-plates move 98.2 ns after CLK falls, PHI1 rises 42.4 ns and PHI1P 66.9 ns after CLK rises
-(136.2, 59.1 and 90.2 ns at tt, 223.6, 98.8 and 146.1 ns at ss_cold). The host is taken to read
+Each output budget is the time from its clock edge to the analog event that first uses it, at the
+earliest corner, less a margin of 10 ns. The phases bench times those events from CLK at the phase
+generator's input. They come earliest at the crossed corner ff_hv_cold (``make crossed``), where
+PHI2 rises and the plates move 92.5 ns after CLK falls, and PHI1 rises 39.4 ns and PHI1P 59.7 ns
+after CLK rises. The locked corners give 98.2, 42.4 and 66.9 ns at ff_hot, 136.2, 59.1 and
+90.2 ns at tt, and 223.6, 98.8 and 146.1 ns at ss_cold (``signoff sim signoff/cdc.toml phases``). The host is taken to read
 DRDY and DOUT on the rising edge that follows DRDY's, with the same 0.5 us gap as START and PD.
 PD is an asynchronous clear. You must release it away from a clock edge, otherwise some registers
 leave reset on that edge and others do not.

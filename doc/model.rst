@@ -97,8 +97,8 @@ gain, no offset and no noise.
      - AC run of the sense node in phase 2, less the sensor, the bank and Cint1
    * - ``sns_charge``
      - 0
-     - packet runs at about 4.4 and 7.9 pF: the charge on Cint1 a packet, less the plates' and the
-       offset's, the mean of the two
+     - packet runs at about 4.4 and 7.9 pF: the charge on Cint1 a packet beyond the plates', as a
+       line in the sense node's capacitance, at an empty node
    * - ``cint1``, ``cs2``, ``cint2``
      - 8.01, 2.005, 6.008 pF
      - the cells' MIM capacitors
@@ -113,8 +113,7 @@ gain, no offset and no noise.
      - open loop into 5.7 pF and 1.7 pF
    * - ``ota1_offset``
      - 0
-     - packet runs at about 4.4 and 7.9 pF: the virtual ground at the end of phase 2, the mean of
-       the two
+     - packet runs at about 4.4 and 7.9 pF: the slope of the same line
    * - ``ota2_offset``
      - 0
      - input at the operating point, output held at VMID
@@ -161,10 +160,13 @@ its run, on the netlist that signoff hands it, so the bank is the extracted one 
 
 No deck that feeds the model runs at or next to 6.0 pF, the input at which ``agree_ff`` compares
 the model with the transistors. The capacitance run takes the sweep's low end, and the two packet
-runs sit near both ends of the range. The bench prints each packet run's charge and offset
-(``sns_charge_3u_fc``, ``sns_charge_11u_fc``, ``ota1_offset_in_loop_3u_mv`` and
-``ota1_offset_in_loop_11u_mv``) beside their means, so a charge that changes with the input shows
-as a difference between them.
+runs sit near both ends of the range. The model moves ``Qsw + Cp vos`` beyond the plates each
+packet, so the bench fits that line through the two packet runs: its slope is OTA1's offset in the
+loop and its value at an empty node is the switches' charge. The model then meets both packet runs
+exactly, and 6.0 pF lies between them. The bench prints each run's node, residue and virtual ground
+at the end of phase 2 (``packet_node_3u_pf``, ``packet_residue_3u_fc``, ``virtual_ground_3u_mv``
+and the same for 11 units). The virtual ground is printed only, because the charge that the node
+draws also holds the amplifier's finite gain and settling, which the slope takes in.
 
 It then builds the model with ``benches/model_sweep.sv``, which converts a list of inputs, and prints:
 

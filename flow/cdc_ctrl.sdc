@@ -25,15 +25,16 @@ set_input_delay -clock clk -max $gap [get_ports {start pd}]
 set_input_delay -clock clk -min 0 [get_ports {start pd}]
 
 # Outputs
-# Each output must settle before the analog event that first uses it, timed by the phases bench at
-# ff_hot from CLK at the phase generator (run phases, ff_hot): the plates move 98.2 ns after CLK
-# falls, PHI1 rises 42.4 ns and PHI1P 66.9 ns after CLK rises. The margin covers the output's edge
-# into the analog gates, which the co-simulation bridge takes as 1 ns of delay and 1 ns of edge.
+# Each output must settle before the analog event that first uses it, timed by the phases bench from
+# CLK at the phase generator at the earliest corner, ff_hv_cold of make crossed (ff_hot of the locked
+# corners is later by 3 to 7 ns): the plates move 92.5 ns after CLK falls, PHI1 rises 39.4 ns and
+# PHI1P 59.7 ns after CLK rises. The margin covers the output's edge into the analog gates, which the
+# co-simulation bridge takes as 1 ns of delay and 1 ns of edge.
 # Nothing downstream latches them, so the hold side only asks that they move after the edge.
 set margin 10
-set plates_ns 98
-set phi1_ns 42
-set phi1p_ns 66
+set plates_ns 92
+set phi1_ns 39
+set phi1p_ns 59
 
 # SEL and BASE_EN set the plate drivers when PHI2 rises. They are captured on the same falling edge
 # that launches them, written as one period less the budget.

@@ -114,17 +114,33 @@ def packet_sensor(caps, units):
     return caps["baseline"] + sum(caps["units"][:units])
 
 
-def packet_charge(values, caps, vref, sensor, units, count=PACKET_COUNT):
-    """Charge that each packet leaves on the first integrator beyond its plates and OTA1's offset.
+def packet_residue(values, caps, vref, sensor, units, count=PACKET_COUNT):
+    """Charge that each packet leaves on the first integrator beyond its plates' own charge.
 
-    The deck's own bank gives the plates' charge, and its virtual ground at the end of phase 2 gives
-    the offset that the sense node sees. Returns (charge in coulombs, offset in volts).
+    The deck's own bank gives the plates' charge. Returns (charge in coulombs, the sense node's
+    capacitance in farads, the virtual ground at the end of phase 2 in volts).
     """
-    start, end, offset, cint1 = measure.require(values, "v1_start_v", "v1_end_v", "vg_end_v", "packet_cint1_f")
+    start, end, ground, cint1 = measure.require(values, "v1_start_v", "v1_end_v", "vg_end_v", "packet_cint1_f")
     plates = measure.require(values, *(f"bank_b{index}" for index in range(UNITS)), "bank_boff")
     node = sensor + sum(plates) + caps["sns_parasitic"]
     moved = cint1 * (end - start) / count
-    return moved - vref * (sensor - plates[-1] - sum(plates[:units])) - node * offset, offset
+    return moved - vref * (sensor - plates[-1] - sum(plates[:units])), node, ground
+
+
+def fit_packets(residues):
+    """Split two packet runs' residues into the switches' charge and OTA1's offset in the loop.
+
+    The model moves Qsw + Cp vos beyond the plates each packet, so the line through the two runs'
+    (node, residue) points gives vos as its slope and Qsw as its value at an empty node. Returns
+    (charge in coulombs, offset in volts).
+    """
+    if len(residues) != 2:
+        raise measure.MeasureError(f"{len(residues)} packet runs, the fit needs two")
+    (low, node_low, _), (high, node_high, _) = residues
+    if abs(node_high - node_low) < 1e-12:
+        raise measure.MeasureError("the two packet runs hold the same sense node, so they give no slope")
+    offset = (high - low) / (node_high - node_low)
+    return low - node_low * offset, offset
 
 
 def sweep_inputs(unit, low=SWEEP_LOW, high=SWEEP_HIGH):
@@ -193,7 +209,7 @@ def agreement(model_reading, transistor_reading):
 def plusargs(ota, caps, quantizer, packet, vdd, vref, temp):
     """The model's run-time parameters from the block runs.
 
-    OTA1's offset is the one that the packet run found in the loop, next to the switches' charge.
+    OTA1's offset is the one that the packet runs' line found in the loop, next to the switches' charge.
     """
     arguments = {f"unit{index}": unit for index, unit in enumerate(caps["units"])}
     arguments.update(baseline=caps["baseline"], sns_parasitic=caps["sns_parasitic"], cint1=caps["cint1"],
@@ -247,12 +263,12 @@ def main():
     ota = cdc_run.simulate(base / "ota", "model_ota.sp", {})
     caps = capacitances(cdc_run.simulate(base / "caps", "model_caps.sp", {"cx": repr(DECK_SENSOR)}))
     quantizer = thresholds(cdc_run.simulate(base / "quantizer", "quantizer.sp", {}))
-    fits = []
+    residues = []
     for units in PACKET_UNITS:
         sensor = packet_sensor(caps, units)
-        fits.append(packet_charge(simulate_packets(base / f"packet{units}", sensor, units), caps, vref, sensor, units))
-    injection = sum(charge for charge, _ in fits) / len(fits)
-    offset = sum(found for _, found in fits) / len(fits)
+        residues.append(packet_residue(simulate_packets(base / f"packet{units}", sensor, units), caps, vref, sensor,
+                                       units))
+    injection, offset = fit_packets(residues)
     arguments = plusargs(ota, caps, quantizer, (injection, offset), vdd, vref, temp)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min_blocks = {measure.cpu_minutes(before, after):.2f}")
@@ -270,9 +286,10 @@ def main():
         print(f"{stage}_flicker_corner_hz = {arguments[f'{stage}_flicker'] / arguments[f'{stage}_white']:.1f}")
     for name, value in quantizer.items():
         print(f"{name}_threshold_mv = {value * 1e3:.2f}")
-    for units, (charge, found) in zip(PACKET_UNITS, fits):
-        print(f"ota1_offset_in_loop_{units}u_mv = {found * 1e3:.4f}")
-        print(f"sns_charge_{units}u_fc = {charge * 1e15:.4f}")
+    for units, (residue, node, ground) in zip(PACKET_UNITS, residues):
+        print(f"packet_node_{units}u_pf = {node * 1e12:.4f}")
+        print(f"packet_residue_{units}u_fc = {residue * 1e15:.4f}")
+        print(f"virtual_ground_{units}u_mv = {ground * 1e3:.4f}")
     print(f"ota1_offset_in_loop_mv = {offset * 1e3:.4f}")
     print(f"sns_charge_fc = {injection * 1e15:.4f}")
 

@@ -121,32 +121,60 @@ def test_capacitances_refuse_a_missing_unit():
 
 # Packet charge
 
-def packet_values(caps, sensor, injection, offset, units, vref=1.8, cint1=8e-12):
+def packet_values(caps, sensor, injection, offset, units, ground=None, vref=1.8, cint1=8e-12):
     plates = caps["units"] + [caps["baseline"]]
     node = sensor + sum(plates) + caps["sns_parasitic"]
     charge = vref * (sensor - caps["baseline"] - sum(caps["units"][:units])) + node * offset + injection
     values = {f"bank_b{index}": unit for index, unit in enumerate(caps["units"])}
-    values.update(bank_boff=caps["baseline"], v1_start_v=0.02, vg_end_v=offset, packet_cint1_f=cint1,
-                  v1_end_v=0.02 + model.PACKET_COUNT * charge / cint1)
+    values.update(bank_boff=caps["baseline"], v1_start_v=0.02, vg_end_v=offset if ground is None else ground,
+                  packet_cint1_f=cint1, v1_end_v=0.02 + model.PACKET_COUNT * charge / cint1)
     return values
 
 
-@pytest.mark.parametrize("units", model.PACKET_UNITS)
+def packet_residues(caps, injection, offset, order=model.PACKET_UNITS, ground=None):
+    residues = []
+    for units in order:
+        sensor = model.packet_sensor(caps, units) + 0.05e-12
+        values = packet_values(caps, sensor, injection, offset, units, ground)
+        residues.append(model.packet_residue(values, caps, 1.8, sensor, units))
+    return residues
+
+
 @pytest.mark.parametrize("injection, offset", [(0.5e-15, -0.6e-3), (-2e-15, 0.8e-3)])
-def test_packet_charge_separates_the_switches_from_the_offset(injection, offset, units):
+def test_fit_packets_separates_the_switches_from_the_offset(injection, offset):
     caps = model.capacitances(capacitance_values([UNIT * (1 + 0.002 * index) for index in range(16)]))
-    sensor = model.packet_sensor(caps, units) + 0.05e-12
-    values = packet_values(caps, sensor, injection, offset, units)
-    assert model.packet_charge(values, caps, 1.8, sensor, units) == pytest.approx((injection, offset), rel=1e-6,
-                                                                                  abs=1e-21)
+    found = model.fit_packets(packet_residues(caps, injection, offset))
+    assert found == pytest.approx((injection, offset), rel=1e-6, abs=1e-21)
 
 
-def test_packet_charge_counts_only_the_selected_units():
+def test_fit_packets_gives_the_same_line_in_either_order():
+    caps = model.capacitances(capacitance_values([UNIT * (1 + 0.002 * index) for index in range(16)]))
+    forward = model.fit_packets(packet_residues(caps, 0.5e-15, -0.6e-3))
+    backward = model.fit_packets(packet_residues(caps, 0.5e-15, -0.6e-3, tuple(reversed(model.PACKET_UNITS))))
+    assert backward == pytest.approx(forward, rel=1e-9)
+
+
+def test_fit_packets_takes_the_offset_from_the_slope_not_the_virtual_ground():
+    caps = model.capacitances(capacitance_values([UNIT] * 16))
+    found = model.fit_packets(packet_residues(caps, 0.5e-15, -0.6e-3, ground=0.3e-3))
+    assert found == pytest.approx((0.5e-15, -0.6e-3), rel=1e-6)
+
+
+def test_fit_packets_refuses_runs_on_one_node():
+    caps = model.capacitances(capacitance_values([UNIT] * 16))
+    residues = packet_residues(caps, 0.5e-15, -0.6e-3, order=(3, 3))
+    with pytest.raises(measure.MeasureError, match="same sense node"):
+        model.fit_packets(residues)
+    with pytest.raises(measure.MeasureError, match="needs two"):
+        model.fit_packets(residues[:1])
+
+
+def test_packet_residue_counts_only_the_selected_units():
     caps = model.capacitances(capacitance_values([UNIT * (1 + 0.002 * index) for index in range(16)]))
     sensor = model.packet_sensor(caps, 11)
-    values = packet_values(caps, sensor, 0.5e-15, -0.6e-3, 11)
-    charge, _ = model.packet_charge(values, caps, 1.8, sensor, 3)
-    assert charge == pytest.approx(0.5e-15 - 1.8 * sum(caps["units"][3:11]), rel=1e-6)
+    values = packet_values(caps, sensor, 0.5e-15, 0.0, 11)
+    residue, _, _ = model.packet_residue(values, caps, 1.8, sensor, 3)
+    assert residue == pytest.approx(0.5e-15 - 1.8 * sum(caps["units"][3:11]), rel=1e-6)
 
 
 @pytest.mark.parametrize("units, spread", [(3, 0.03), (11, 0.55)])
@@ -162,12 +190,12 @@ def test_packet_runs_stay_away_from_the_agreement_point():
     assert abs(model.DECK_SENSOR - model.AGREEMENT_INPUT) >= 1.5e-12
 
 
-def test_packet_charge_refuses_a_missing_plate():
+def test_packet_residue_refuses_a_missing_plate():
     caps = model.capacitances(capacitance_values([UNIT] * 16))
     values = packet_values(caps, model.packet_sensor(caps, 3), 0.5e-15, -0.6e-3, 3)
     del values["bank_boff"]
     with pytest.raises(measure.MeasureError, match="bank_boff"):
-        model.packet_charge(values, caps, 1.8, model.packet_sensor(caps, 3), 3)
+        model.packet_residue(values, caps, 1.8, model.packet_sensor(caps, 3), 3)
 
 
 # Model parameters
