@@ -19,7 +19,7 @@ vstart start 0 pwl(0 0 210u 0 210.1u {dvdd} 300u {dvdd} 300.1u 0)
 
 xcore vdda 0 vref clk pd exc sns s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2 coml compm comph
 + cdc_core
-xsensor exc sns cdc_sensor cx={cx}
+xsensor exc sns cdc_sensor cx={cx} cexc={cexc} csns={csns}
 xlogic clk pd start coml compm comph s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 drdy cdc_logic
 

@@ -9,6 +9,9 @@ import cdc_measure as measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# Lead capacitances of benches/conversion.spice, as the sensor's own defaults
+LEADS = {"cexc": "1e-12", "csns": "1e-12"}
+
 
 def write_deck(folder, body, parameters):
     """Write a deck from a bench body, with the corner's models and cells and the given .params."""

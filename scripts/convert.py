@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Conversions at 4.5, 6.0 and 7.5 pF"""
 
+import argparse
 import resource
 import sys
 from pathlib import Path
@@ -13,14 +14,31 @@ import cdc_run  # noqa: E402
 SENSORS = {"4p5": 4.5e-12, "6p0": 6.0e-12, "7p5": 7.5e-12}
 
 
-def main():
+def leads(arguments=None):
+    """Deck parameters for the lead capacitances given in pF on the command line."""
+    parser = argparse.ArgumentParser(description="Conversions at 4.5, 6.0 and 7.5 pF")
+    parser.add_argument("--exc-lead-pf", type=float, default=float(cdc_run.LEADS["cexc"]) * 1e12,
+                        help="EXC lead's capacitance to ground")
+    parser.add_argument("--sns-lead-pf", type=float, default=float(cdc_run.LEADS["csns"]) * 1e12,
+                        help="SNS lead's capacitance to ground")
+    options = parser.parse_args(arguments)
+    for value in (options.exc_lead_pf, options.sns_lead_pf):
+        if not 0 <= value <= 1000:
+            parser.error(f"lead capacitance {value} pF is out of range")
+    return {"cexc": repr(options.exc_lead_pf * 1e-12), "csns": repr(options.sns_lead_pf * 1e-12)}
+
+
+def main(arguments=None):
+    parameters = leads(arguments)
     vdd, vref, dvdd, base = cdc_run.corner()
+    print(f"exc_lead_pf = {float(parameters['cexc']) * 1e12:.4g}")
+    print(f"sns_lead_pf = {float(parameters['csns']) * 1e12:.4g}")
 
     # Run the conversions one after another, so a run never holds more than one ngspice process
     logs, minutes = {}, {}
     for name, cx in SENSORS.items():
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        logs[name] = cdc_run.simulate(base / f"cx{name}", "conversion.spice", {"cx": repr(cx)})
+        logs[name] = cdc_run.simulate(base / f"cx{name}", "conversion.spice", {"cx": repr(cx), **parameters})
         minutes[name] = measure.cpu_minutes(before, resource.getrusage(resource.RUSAGE_CHILDREN))
 
     points, powers, swings1, swings2 = [], [], [], []

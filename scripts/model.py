@@ -305,7 +305,7 @@ def main():
         return
     print("model: transistor conversion", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values = cdc_run.simulate(base / "cx6p0", "conversion.spice", {"cx": repr(AGREEMENT_INPUT)})
+    values = cdc_run.simulate(base / "cx6p0", "conversion.spice", {"cx": repr(AGREEMENT_INPUT), **cdc_run.LEADS})
     code = measure.code_of(values, dvdd / 2)
     transistor_reading = measure.capacitance(code, *measure.require(values, "cu_f", "coff_f"))
     print(f"transistor_code_6p0 = {code}")
