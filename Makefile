@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/cdc.toml
 
-.PHONY: all netlist rtl layout picture convert crossed flow datasheet check test clean
+.PHONY: all netlist rtl layout picture convert crossed leads flow datasheet check test clean
 
 all: netlist rtl layout
 
@@ -38,9 +38,13 @@ build/rtl/cdc_ctrl.vvp: rtl/cdc_ctrl.sv
 convert: all
 	signoff sim $(CONFIG) convert --corner tt --samples 0
 
-# Short benches at the crossed corners, outside CI, into build/crossed/table.md
+# Short benches at the crossed corners and conversions at four of them, outside CI, into build/crossed/table.md
 crossed: all
-	python3 scripts/crossed.py
+	python3 scripts/crossed.py $(if $(JOBS),--jobs $(JOBS))
+
+# Conversions at tt with longer sensor leads, outside CI, into doc/leads.rst
+leads: all
+	python3 scripts/leads.py
 
 # Control logic through the OpenROAD flow, into build/flow
 flow:
