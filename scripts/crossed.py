@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Short benches at the crossed corners"""
+"""Short benches and conversions at the crossed corners"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -12,6 +13,9 @@ from pathlib import Path
 CONFIG = "corners/crossed.toml"
 BENCHES = ("quantizer", "ota", "comparator", "bias", "startup", "stability", "phases", "pd_current")
 OUT = Path("build/crossed")
+
+# Conversions at the four corners where process, supply and temperature cross
+CONVERT_CORNERS = ("ss_hv_cold", "ss_lv_hot", "ff_lv_hot", "ff_hv_cold")
 
 ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<value>\S+) (?P<unit>\S*) ?\((?P<limit>[^)]*)\) at (?P<corner>\S+)$")
 UNMEASURED = re.compile(r"^row (?P<row>\w+), not measured: (?P<fault>.*)$")
@@ -57,33 +61,58 @@ def parse(bench, corner, text):
     return figures, rows
 
 
+def expected(names):
+    """Every bench and corner that the table holds, conversions first because they take longest."""
+    return ([("convert", corner) for corner in CONVERT_CORNERS if corner in names]
+            + [(bench, corner) for bench in BENCHES for corner in names])
+
+
+def jobs(names):
+    missing = set(CONVERT_CORNERS) - set(names)
+    if missing:
+        raise ValueError(f"{CONFIG} lacks the conversion corners {', '.join(sorted(missing))}")
+    return expected(names)
+
+
+def workers(requested, cores):
+    """Runs at once: each holds one ngspice process, and never more of them than the machine's cores."""
+    if requested is None:
+        return max(1, min(4, cores))
+    if not 1 <= requested <= cores:
+        raise ValueError(f"--jobs must be 1 to {cores}, the machine's cores")
+    return requested
+
+
 def run(bench, corner):
     log = OUT / f"{bench}.{corner}.log"
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
+
+    # Give each run its own folder, since signoff empties and locks the folder of a run
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+                             "--out", str(OUT / "runs" / f"{bench}.{corner}")],
                             capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     print(f"{bench} at {corner}: exit {result.returncode}", flush=True)
     return parse(bench, corner, result.stdout)
 
 
-def run_bench(bench, names):
-    results = {}
-    for corner in names:
-        try:
-            results[corner] = run(bench, corner)
-        except (ValueError, OSError) as error:
-            print(f"error: {error}", flush=True)
-            results[corner] = error
-    return results
+def run_job(job):
+    try:
+        return run(*job)
+    except (ValueError, OSError) as error:
+        print(f"error: {error}", flush=True)
+        return error
 
 
 def table(results, names):
     lines = ["| Corner | Bench | Row | Value | Unit | Limit | Status |", "|---|---|---|---|---|---|---|"]
     loose = []
     failed = 0
+    wanted = expected(names)
     for corner in names:
-        for bench in BENCHES:
-            result = results[bench][corner]
+        for bench in BENCHES + ("convert",):
+            if (bench, corner) not in wanted:
+                continue
+            result = results.get(bench, {}).get(corner, ValueError(f"{bench} at {corner}: no result"))
             if isinstance(result, Exception):
                 lines.append(f"| {corner} | {bench} | | | | | not run: {result} |")
                 failed += 1
@@ -101,14 +130,25 @@ def table(results, names):
     return "\n".join(lines) + "\n", failed
 
 
-def main():
-    names = corners(CONFIG)
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Short benches and conversions at the crossed corners")
+    parser.add_argument("--jobs", type=int, help="runs at once (default 4, at most the machine's cores)")
+    options = parser.parse_args(arguments)
+    try:
+        count = workers(options.jobs, os.cpu_count() or 1)
+        names = corners(CONFIG)
+        todo = jobs(names)
+    except ValueError as error:
+        parser.error(str(error))
     OUT.mkdir(parents=True, exist_ok=True)
 
-    # Run up to four benches at a time, each through its corners in turn, one ngspice process each
-    with ThreadPoolExecutor(max_workers=min(4, os.cpu_count() or 1)) as pool:
-        jobs = {bench: pool.submit(run_bench, bench, names) for bench in BENCHES}
-        results = {bench: job.result() for bench, job in jobs.items()}
+    # Run the jobs on a fixed pool, one ngspice process each
+    print(f"crossed: {len(todo)} runs, {count} at a time", flush=True)
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        done = pool.map(run_job, todo)
+        results = {}
+        for (bench, corner), result in zip(todo, done):
+            results.setdefault(bench, {})[corner] = result
 
     text, failed = table(results, names)
     (OUT / "table.md").write_text(text)

@@ -70,3 +70,64 @@ def test_table_counts_a_run_without_figures_and_an_unmeasured_row():
     text, failed = crossed.table(results, ["sf_cold"])
     assert failed == 2
     assert "not run: ota at sf_cold: no figures printed" in text
+
+
+CONVERT = (CASES / "convert.ff_lv_hot.log").read_text()
+EVERY = ["ss_hv_cold", "ss_lv_hot", "ff_lv_hot", "ff_hv_cold", "sf_cold"]
+
+
+def test_jobs_put_the_four_conversions_first():
+    todo = crossed.jobs(EVERY)
+    assert todo[:4] == [("convert", corner) for corner in crossed.CONVERT_CORNERS]
+    assert ("convert", "sf_cold") not in todo
+    assert len(todo) == 4 + len(crossed.BENCHES) * len(EVERY)
+    assert len(set(todo)) == len(todo)
+
+
+def test_jobs_refuse_a_configuration_without_the_conversion_corners():
+    with pytest.raises(ValueError):
+        crossed.jobs(["ss_hv_cold", "sf_cold"])
+
+
+@pytest.mark.parametrize("requested, cores, count", [(None, 8, 4), (None, 2, 2), (None, 1, 1), (8, 8, 8), (3, 8, 3)])
+def test_workers_never_exceed_the_cores(requested, cores, count):
+    assert crossed.workers(requested, cores) == count
+
+
+@pytest.mark.parametrize("requested, cores", [(9, 8), (0, 8), (-1, 8), (2, 1)])
+def test_workers_refuse_more_than_the_cores(requested, cores):
+    with pytest.raises(ValueError):
+        crossed.workers(requested, cores)
+
+
+def test_parse_reads_a_conversion_and_its_swing_miss():
+    figures, rows = crossed.parse("convert", "ff_lv_hot", CONVERT)
+    assert figures["code_6p0"] == "6144"
+    assert figures["v1_swing_v"] == "0.46"
+    swing = next(row for row in rows if row["row"] == "v1_swing")
+    assert swing["status"] == "missed on the schematic"
+    assert swing["limit"] == "at most 0.35"
+
+
+def test_table_holds_conversions_at_their_corners_only():
+    short = crossed.parse("stability", "ss_hv_cold", LOG)
+    for names in (["ff_lv_hot", "sf_cold"], ["sf_cold", "ff_lv_hot"]):
+        results = {bench: {corner: short for corner in names} for bench in crossed.BENCHES}
+        results["convert"] = {"ff_lv_hot": crossed.parse("convert", "ff_lv_hot", CONVERT)}
+        text, failed = crossed.table(results, names)
+        assert failed == 0
+        assert text.count("| ff_lv_hot | convert |") == 4
+        assert "| sf_cold | convert |" not in text
+        assert "| ff_lv_hot | convert | v1_swing | 0.46 | V | at most 0.35 | missed on the schematic |" in text
+
+
+def test_table_counts_a_missing_or_failed_conversion():
+    short = crossed.parse("stability", "ss_hv_cold", LOG)
+    results = {bench: {"ff_lv_hot": short} for bench in crossed.BENCHES}
+    text, failed = crossed.table(results, ["ff_lv_hot"])
+    assert failed == 1
+    assert "not run: convert at ff_lv_hot: no result" in text
+    results["convert"] = {"ff_lv_hot": ValueError("convert at ff_lv_hot: no figures printed")}
+    text, failed = crossed.table(results, ["ff_lv_hot"])
+    assert failed == 1
+    assert "not run: convert at ff_lv_hot: no figures printed" in text
