@@ -15,13 +15,22 @@ bench at each of them with::
     make crossed
 
 The target runs ``scripts/crossed.py``, which calls ``signoff sim corners/crossed.toml BENCH
---corner NAME --samples 0`` once for each bench and corner, up to four runs at a time, and keeps each run's output in
-``build/crossed/BENCH.CORNER.log``. Each figure is judged by signoff against the row it feeds in
-``signoff/cdc.toml`` and ``signoff/cdc.limits.toml``, and the verdicts are collected in
-``build/crossed/table.md``. The script exits non-zero when a run prints no figure or a row is not
-measured. The benches are ``quantizer``, ``ota``, ``comparator``, ``bias``, ``startup``,
-``stability``, ``phases`` and ``pd_current``. ``convert``, ``wakeup`` and ``model`` are too
-long for this set. A whole set took 16 minutes on 8 cores, beside other runs.
+--corner NAME --samples 0`` once for each bench and corner, each in its own folder
+``build/crossed/runs/BENCH.NAME``, and keeps each run's output in ``build/crossed/BENCH.NAME.log``.
+Each figure is judged by signoff against the row it feeds in ``signoff/cdc.toml`` and
+``signoff/cdc.limits.toml``, and the verdicts are collected in ``build/crossed/table.md``. The
+script exits non-zero when a run prints no figure or a row is not measured.
+
+The short benches are ``quantizer``, ``ota``, ``comparator``, ``bias``, ``startup``,
+``stability``, ``phases`` and ``pd_current``, run at every crossed corner. The ``convert`` bench
+(4.5, 6.0 and 7.5 pF) is run at ``ss_hv_cold``, ``ss_lv_hot``, ``ff_lv_hot`` and ``ff_hv_cold``,
+where it feeds the rows ``function``, ``nonlinearity``, ``v1_swing`` and ``v2_swing``.
+``wakeup`` and ``model`` are too long for this set.
+
+Every run holds one ngspice process. The script runs four at a time by default, the conversions
+first because each takes about 27 minutes, and ``make crossed JOBS=N`` sets another number up to
+the machine's cores. With four at a time the set takes about 45 minutes on 8 cores, the four
+conversions side by side and then the 80 short runs. The short set alone took 16 minutes.
 
 Corners
 -------

@@ -102,11 +102,15 @@ def test_workers_refuse_more_than_the_cores(requested, cores):
 
 def test_parse_reads_a_conversion_and_its_swing_miss():
     figures, rows = crossed.parse("convert", "ff_lv_hot", CONVERT)
-    assert figures["code_6p0"] == "6144"
-    assert figures["v1_swing_v"] == "0.46"
+    assert figures["code_6p0"] == "8633"
+    assert figures["v1_swing_v"] == "0.4601"
     swing = next(row for row in rows if row["row"] == "v1_swing")
     assert swing["status"] == "missed on the schematic"
+    assert swing["value"] == "0.4601"
     assert swing["limit"] == "at most 0.35"
+    function = next(row for row in rows if row["row"] == "function")
+    assert function["value"] == "-8.2252"
+    assert function["limit"] == "at least -60, at most 60"
 
 
 def test_table_holds_conversions_at_their_corners_only():
@@ -116,9 +120,9 @@ def test_table_holds_conversions_at_their_corners_only():
         results["convert"] = {"ff_lv_hot": crossed.parse("convert", "ff_lv_hot", CONVERT)}
         text, failed = crossed.table(results, names)
         assert failed == 0
-        assert text.count("| ff_lv_hot | convert |") == 4
+        assert text.count("| ff_lv_hot | convert |") == 7
         assert "| sf_cold | convert |" not in text
-        assert "| ff_lv_hot | convert | v1_swing | 0.46 | V | at most 0.35 | missed on the schematic |" in text
+        assert "| ff_lv_hot | convert | v1_swing | 0.4601 | V | at most 0.35 | missed on the schematic |" in text
 
 
 def test_table_counts_a_missing_or_failed_conversion():

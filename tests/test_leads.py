@@ -41,20 +41,21 @@ def test_limits_refuse_a_missing_row(tmp_path):
 
 def test_case_figures_read_a_known_log():
     values = leads.case_figures("leads_10p", LOG)
-    assert [values[code] for code in leads.CODES] == [4608, 6134, 7660]
-    assert values["error_6p0_ff"] == -72.5
-    assert values["nonlinearity_ff"] == 1.25
-    assert values["v1_swing_v"] == 0.27
-    assert values["power_uw"] == 2.71
+    assert [values[code] for code in leads.CODES] == [3297, 6792, 10307]
+    assert values["error_6p0_ff"] == -9.0352
+    assert values["nonlinearity_ff"] == 4.291
+    assert values["v1_swing_v"] == 0.3253
+    assert values["v2_swing_v"] == 0.096
+    assert values["power_uw"] == 3.2488
 
 
 def test_table_marks_each_miss_and_only_those():
-    text, failed = leads.table({"leads_10p": figures()}, BOUNDS)
+    text, failed = leads.table({"leads_10p": figures(error_6p0_ff=-72.5, v1_swing_v=0.27)}, BOUNDS)
     line = rows(text)["leads_10p"]
     assert failed == 3
-    assert "4608 / 6134 / 7660" in line
-    assert "-72.5 *" in line and "1.25 *" in line
-    assert "0.27 *" not in line and "2.71 *" not in line
+    assert "3297 / 6792 / 10307" in line
+    assert "-72.5 *" in line and "4.29 *" in line
+    assert "0.27 *" not in line and "3.25 *" not in line
     assert "missed function, nonlinearity" in line
 
 
@@ -91,9 +92,9 @@ def test_table_counts_a_failed_run_and_a_case_not_run():
     "",
     "leads_10p tt: convert: ngspice exited with 1; see build/leads/leads_10p/run.log\n",
     LOG.replace("leads_10p tt:", "leads_10p ss_cold:"),
-    LOG.replace(", nonlinearity_ff=1.25", ""),
-    LOG.replace("code_6p0=6134", "code_6p0=61.3x"),
-    LOG.replace("v1_swing_v=0.27", "v1_swing_v"),
+    LOG.replace(", nonlinearity_ff=4.291", ""),
+    LOG.replace("code_6p0=6792", "code_6p0=67.9x"),
+    LOG.replace("v1_swing_v=0.3253", "v1_swing_v"),
     LOG.replace("sns_lead_pf=10", "sns_lead_pf=1"),
 ])
 def test_case_figures_refuse_missing_or_garbled_output(text):
