@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Conversions with longer sensor leads"""
 
+import argparse
 import datetime
 import os
 import platform
@@ -95,7 +96,7 @@ def table(results, bounds):
     rows = [["Limit", "", "", ""] + [bound_text(bounds[row]) for _, _, row in COLUMNS] + [""]]
     failed = 0
     for bench, (exc, sns) in CASES.items():
-        result = results.get(bench, ValueError(f"{bench}: not run"))
+        result = results.get(bench, ValueError("not run"))
         if isinstance(result, Exception):
             failed += 1
             rows.append([bench, f"{exc:g} pF", f"{sns:g} pF", ""] + [""] * len(COLUMNS)
@@ -171,16 +172,32 @@ def run_case(bench):
         return error
 
 
-def main():
+def chosen(text):
+    """The cases named on the command line, every case by default."""
+    names = text.split(",") if text else list(CASES)
+    unknown = [name for name in names if name not in CASES]
+    if unknown or not names:
+        raise ValueError(f"no case {', '.join(unknown)}; the cases are {', '.join(CASES)}")
+    return names
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Conversions with longer sensor leads")
+    parser.add_argument("--cases", help="these cases only, with commas between them; the others are tabled as not run")
+    options = parser.parse_args(arguments)
+    try:
+        names = chosen(options.cases)
+    except ValueError as error:
+        parser.error(str(error))
     bounds = limits()
     OUT.mkdir(parents=True, exist_ok=True)
     document = DOC.read_text()
     insert(document, "")
 
-    # Run every case at once, one ngspice process each
-    print(f"leads: {len(CASES)} cases at {CORNER}, logs in {OUT}", flush=True)
-    with ThreadPoolExecutor(max_workers=min(len(CASES), os.cpu_count() or 1)) as pool:
-        results = dict(zip(CASES, pool.map(run_case, CASES)))
+    # Run the cases at once, one ngspice process each
+    print(f"leads: {len(names)} cases at {CORNER}, logs in {OUT}", flush=True)
+    with ThreadPoolExecutor(max_workers=min(len(names), os.cpu_count() or 1)) as pool:
+        results = dict(zip(names, pool.map(run_case, names)))
 
     text, failed = table(results, bounds)
     DOC.write_text(insert(document, provenance() + "\n\n" + text))

@@ -85,7 +85,7 @@ def test_table_counts_a_failed_run_and_a_case_not_run():
     text, failed = leads.table({"leads_10p": ValueError("leads_10p at tt: no figures printed")}, BOUNDS)
     assert failed == len(leads.CASES)
     assert "failed: leads_10p at tt: no figures printed" in rows(text)["leads_10p"]
-    assert "failed: leads_5p: not run" in rows(text)["leads_5p"]
+    assert "failed: not run" in rows(text)["leads_5p"]
 
 
 @pytest.mark.parametrize("text", [
@@ -118,3 +118,11 @@ def test_insert_refuses_a_document_without_its_markers(document):
 
 def test_document_holds_its_markers():
     leads.insert((ROOT / leads.DOC).read_text(), "")
+
+
+def test_chosen_cases_default_to_every_case_and_refuse_an_unknown_one():
+    assert leads.chosen(None) == list(leads.CASES)
+    assert leads.chosen("leads_5p,leads_sns_10p") == ["leads_5p", "leads_sns_10p"]
+    for text in ("leads_20p", "leads_5p,", ","):
+        with pytest.raises(ValueError):
+            leads.chosen(text)
