@@ -114,3 +114,27 @@ transistors.
 An earlier run of this set found that ``pd_current`` gave no figure at ``sf_cold`` and
 ``ss_cold_rc_low``, because ngspice rejected a step behind the logic's co-simulation. The bench now
 drives the core's logic inputs at their power-down levels, and reads a figure at every corner.
+
+Conversions
+-----------
+
+Only the ``ff_lv_hot`` conversion has been run so far, alone with ``signoff sim
+corners/crossed.toml convert --corner ff_lv_hot --samples 0`` on 2026-12-20, on the schematic
+with the bank extracted, at commit ``c041c04`` with the sensor's lead parameters at their 1 pF
+defaults. It took 20 CPU-minutes. The other three conversion corners are still to be run by
+``make crossed``.
+
+========================= =========== =================================
+Figure                    Limit       ff_lv_hot
+========================= =========== =================================
+Codes at 4.5, 6.0, 7.5 pF             4678, 8633, 12587
+Reading error at 6.0 pF   +/- 60 fF   -8.23 fF
+Nonlinearity              <= 1 fF     0.19 fF
+v1 swing                  <= 0.35 V   0.460 V *
+v2 swing                  <= 0.35 V   0.083 V
+Power                     (tt only)   2.91 uW
+========================= =========== =================================
+
+The v1 swing is a transient in the first 300 ns of phase 2 of the 7.5 pF conversion, where the
+bank's plates reach the sense node before EXC falls. Its cause and the proposed fix are in
+``doc/failures.rst``.

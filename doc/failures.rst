@@ -504,3 +504,73 @@ tt, against -141.2 mV), so the model now takes its thresholds from the quantizer
 The outer comparators also answer to how y splits between v1 and v2: a millivolt of v2 moves the
 lower threshold by about 8 mV, because the pair with the higher gate voltage takes more of the
 tail current. That is not fixed.
+
+A 10 pF excitation lead left the virtual ground unsettled
+---------------------------------------------------------
+
+Until now only 1 pF on each sensor lead had been simulated. The first conversion with 10 pF on
+both leads (``signoff sim corners/leads.toml leads_10p --corner tt --samples 0``, 2026-12-20, on
+the circuit of commit ``c041c04`` with the lead parameters added) read codes 3297, 6792 and 10307
+at 4.5, 6.0 and 7.5 pF, errors of -8.75, -9.04 and -0.74 fF, and missed the nonlinearity row with
+4.29 fF against 1 fF. The 6.0 pF reading met the function row. v1 swung 0.325 V, v2 0.096 V, and
+the power rose to 3.25 uW.
+
+Single 6.0 and 7.5 pF conversions at tt with 10 pF on one lead at a time, run by hand from the
+same deck with the sense node, EXC and the phases saved, separate the two paths:
+
+* 10 pF on SNS alone moved the 6.0 pF reading by -3.0 fF (-9.46 fF against -6.5 fF with 1 pF) and
+  the 7.5 pF reading by about the same. The sense node ends phase 2 at -0.60 mV, OTA1's offset,
+  against 0 V at the end of phase 1, and 9 pF x -0.60 mV / 1.8 V is -3.0 fF. This is an offset that
+  does not depend on the sensor, so it costs no linearity.
+* 10 pF on EXC alone moved the 7.5 pF reading to +8.27 fF, about 15 fF away from its 1 pF value,
+  and swung v1 0.427 V. EXC is driven by 16 plate drivers sized for a 6 pF sensor with a 1 pF lead,
+  so with 17.7 pF on it EXC fell half-way 325 ns after PHI2 instead of about 150 ns, and reached
+  10 % only after 580 ns. The bank's plates, which rise on PHI2, reached the sense node first, and it
+  rose by up to 0.43 V. In the packets of 9 units, where EXC's charge outweighs the plates', the
+  sense node then dipped to -0.10 V, and OTA1, which sources only about 150 nA, had not returned it
+  at the end of phase 2 (+2.5 mV, against -0.6 mV in the other packets). That charge is lost in
+  some packets and not in others, so the error depends on the sensor and on the packet sequence.
+
+The full cases, run later with ``scripts/leads.py`` (``doc/leads.rst``), agree. With 10 pF on EXC
+alone the nonlinearity was 6.01 fF and v1 swung 0.427 V, both missing their rows, with -4.74 fF at
+6.0 pF. With 10 pF on SNS alone the three codes lay on one line (nonlinearity 0 fF) and the 6.0 pF
+reading was -9.46 fF. With 5 pF on both leads every row was met (0.215 fF, -7.75 fF, 0.271 V).
+
+The EXC path is the imbalance of the phase-2 edges that was met before ("Excitation and plates
+pulled the virtual ground apart"): matching the edges' time constants holds only for the load that
+the excitation driver was sized for. The fix is in the circuit, so it is not made here. Either the
+excitation driver gets enough strength for the largest lead that the datasheet allows, with its
+falling edge still after the plates' rise, or the datasheet limits the EXC lead to what the
+present driver settles. The SNS path stays: it is an offset of -0.33 fF per pF of lead at tt, which
+the calibration with the sensor removes.
+
+First integrator swing at ff_lv_hot came from the plates' early rise
+--------------------------------------------------------------------
+
+A conversion at ff_lv_hot (``signoff sim corners/crossed.toml convert --corner ff_lv_hot --samples
+0``, 2026-12-20, same circuit) read codes 4678, 8633 and 12587, errors of -7.80, -8.23 and -9.03 fF,
+nonlinearity 0.19 fF and 2.91 uW, and swung v1 0.460 V against the 0.35 V row (v2 0.083 V). The
+swing belongs to the 7.5 pF conversion (0.316 V at 6.0 pF, 0.136 V at 4.5 pF).
+
+A rerun of the 7.5 pF deck with the phases, EXC, SNS, the unit selects and the comparator outputs
+saved rules out the coarse step (band 12, as the bank's unit gives), the quantizer (every packet
+takes k - 1 to k + 2 units, the decisions follow v1 and v2) and a settling tail (v1 ends every fine
+packet within 0.10 V of VMID). The first fine packet reaches -0.357 V, also 7 mV past the row, but
+the peak of 0.460 V comes in the first 300 ns of phase 2 of the packets with 14 units. The plates of
+the units and the baseline rise on PHI2, and the sense node passes 50 mV only 15 ns later, while EXC
+falls half-way 228 ns after PHI2. Up to 21 units of charge reach the sense node with nothing to
+cancel them, it rises to 0.51 V, and OTA1 lets v1 follow to 0.46 V before EXC takes the charge back.
+At tt (7.5 pF, 12 units, in the hand run with 10 pF on SNS, which dilutes the excursion by about a
+third) the sense node passed 50 mV only 197 ns after PHI2, EXC fell half-way after 152 ns, and the
+node rose by 0.07 V.
+
+The plate driver's pull-up is a PMOS from VREF whose gate is pulled to 0 V, so it is driven by 1.8 V
+at every corner, while its pull-down is an NMOS whose gate is driven by VDDA. At 1.62 V and 70 C the
+falling edges (EXC's in phase 2) lose drive and the rising ones do not, and at ff the plates' rise
+is faster still, so the edges match at 1.8 V and typical process only. This is the likely reason,
+read from the edge times above. The other crossed corners' conversions have not been run yet. The
+proposed fix is to drive the driver's output pair from one level at every supply, for example the
+gate inverter of each plate driver supplied from VREF, so that both edges scale together. That
+changes ``cdc_plate_driver``, which every plate and EXC share, and it has not been made or
+simulated. The row should hold this excursion, because the same edge imbalance with a larger EXC
+lead becomes a reading error (the section above), so v1_swing is the early warning of that path.

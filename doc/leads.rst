@@ -6,10 +6,25 @@ from the cable and the pads. The benches model the sensor with ``benches/sensor.
 ``cdc_sensor`` takes ``cexc`` and ``csns`` for the two lead capacitances beside ``cx``. Both are
 1 pF by default, and every deck that does not set them converts with 1 pF on each lead.
 
-The SNS lead is charged to the virtual ground of the first integrator in phase 2 and grounded in
-phase 1, so it carries OTA1's offset into the integrator at every packet. The EXC lead is driven by
-the excitation driver from the reference, so it loads that driver and draws its charge from VREF
-in every packet.
+How the leads enter the reading
+-------------------------------
+
+The SNS lead is switched with the sense node between VSSA in phase 1 and the first integrator's
+virtual ground in phase 2, which sits at OTA1's offset rather than at 0 V. Each packet therefore
+adds the lead's capacitance times that offset to the charge, and the reading moves by
+``C_SNS x Vos / VREF``. At tt the sense node ends phase 2 at -0.60 mV, so the reading moves by
+-0.33 fF per pF on SNS. This is an offset that does not depend on the sensor, and the calibration
+with the sensor removes it. A larger SNS lead also lowers OTA1's feedback factor in phase 2 and
+slows its settling.
+
+The EXC lead is charged from VREF by the excitation driver in every packet, which costs
+``C_EXC x VREF x 20 kHz`` from the reference (10 pF against 1 pF took 0.32 uA and 0.58 uW more at
+tt). It also slows EXC's
+falling edge at the start of phase 2. The excitation driver is sized so that this edge matches the
+rise of the bank's plates for a 6 pF sensor with a 1 pF lead. With more capacitance on EXC the
+plates' charge reaches the sense node first, the node rises by a few tenths of a volt, and OTA1
+does not always return it within the phase. The error then depends on the sensor and on the packet
+sequence, so it costs linearity as well as gain.
 
 Running the cases
 -----------------
@@ -24,13 +39,14 @@ and converts 4.5, 6.0 and 7.5 pF exactly as the ``convert`` bench does. Run ever
     make leads
 
 The target runs ``scripts/leads.py``, which starts the four cases at once (one ngspice process
-each, about 27 minutes in all) through ``signoff sim corners/leads.toml CASE --corner tt
+each, about 25 minutes in all) through ``signoff sim corners/leads.toml CASE --corner tt
 --samples 0``. Each run's output is kept in ``build/leads/CASE.log`` and its folder in
 ``build/leads/CASE``. The script judges each figure against the row of ``signoff/cdc.toml`` that
 holds the same figure of the ``convert`` bench, marks a miss with a star and writes the table
 below. A case that prints no figures is a row that says so, and the script then exits non-zero
 after writing the table. A missed limit alone does not change the exit status. The target is kept
-out of CI.
+out of CI. ``python3 scripts/leads.py --cases leads_5p,leads_sns_10p`` runs only the cases named,
+and tables the others as not run.
 
 ================= ======== ======== ================================================
 Case              EXC lead SNS lead Command
@@ -46,6 +62,24 @@ Results
 
 .. table of make leads, start
 
-No run of ``make leads`` has written this table yet.
+The table below comes from ``scripts/leads.py --cases leads_5p,leads_exc_10p,leads_sns_10p`` started
+on 2026-12-20 22:03 UTC at commit ``72f05dc``, on vm, 8 cores, Intel(R) Xeon(R) Processor @ 2.00GHz,
+at corner tt. Every block is a schematic, and the capacitor bank is extracted from its layout.
+
+============= ======== ======== ======================== ==================== ================= ============ ============ ========== =============================
+Case          EXC lead SNS lead Codes 4.5 / 6.0 / 7.5 pF Error at 6.0 pF (fF) Nonlinearity (fF) v1 swing (V) v2 swing (V) Power (uW) Result
+============= ======== ======== ======================== ==================== ================= ============ ============ ========== =============================
+Limit                                                    within 60            at most 1         at most 0.35 at most 0.35 at most 4
+leads_5p      5 pF     5 pF     3300 / 6795 / 10291      -7.75                0.215             0.271        0.0881       2.93       met
+leads_10p     10 pF    10 pF                                                                                                         failed: not run
+leads_exc_10p 10 pF    1 pF     3304 / 6802 / 10328      -4.74                6.01 *            0.427 *      0.0857       3.25       missed nonlinearity, v1_swing
+leads_sns_10p 1 pF     10 pF    3297 / 6791 / 10285      -9.46                0                 0.183        0.0945       2.67       met
+Worst                                                    -9.46                6.01              0.427        0.0945       3.25
+============= ======== ======== ======================== ==================== ================= ============ ============ ========== =============================
 
 .. table of make leads, end
+
+The case with 10 pF on both leads was run on its own the same day (``signoff sim corners/leads.toml
+leads_10p --corner tt --samples 0``, commit ``c041c04`` with the lead parameters added). It gave
+codes 3297, 6792 and 10307, -9.04 fF at 6.0 pF, a nonlinearity of 4.29 fF, which misses the row,
+v1 and v2 swings of 0.325 and 0.096 V and 3.25 uW. ``doc/failures.rst`` gives the cause.

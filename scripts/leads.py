@@ -7,6 +7,7 @@ import os
 import platform
 import subprocess
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -129,8 +130,8 @@ def table(results, bounds):
     return "\n".join(lines) + "\n", failed
 
 
-def provenance():
-    """Date, commit, machine and corner of this run."""
+def provenance(command):
+    """Command, date, commit, machine and corner of this run, taken when it starts."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True).stdout.strip()
@@ -141,9 +142,10 @@ def provenance():
                       if line.startswith("model name")), "")
     machine = f"{platform.node()}, {os.cpu_count()} cores" + (f", {model}" if model else "")
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return (f"The table below comes from ``make leads`` run on {date} at commit ``{commit or 'unknown'}``"
+    text = (f"The table below comes from ``{command}`` started on {date} at commit ``{commit or 'unknown'}``"
             f"{' with uncommitted changes' if dirty else ''}, on {machine}, at corner {CORNER}. "
             "Every block is a schematic, and the capacitor bank is extracted from its layout.")
+    return textwrap.fill(text, 100, break_long_words=False, break_on_hyphens=False)
 
 
 def insert(document, text):
@@ -193,6 +195,8 @@ def main(arguments=None):
     OUT.mkdir(parents=True, exist_ok=True)
     document = DOC.read_text()
     insert(document, "")
+    command = "make leads" if options.cases is None else f"scripts/leads.py --cases {options.cases}"
+    heading = provenance(command)
 
     # Run the cases at once, one ngspice process each
     print(f"leads: {len(names)} cases at {CORNER}, logs in {OUT}", flush=True)
@@ -200,7 +204,7 @@ def main(arguments=None):
         results = dict(zip(names, pool.map(run_case, names)))
 
     text, failed = table(results, bounds)
-    DOC.write_text(insert(document, provenance() + "\n\n" + text))
+    DOC.write_text(insert(document, heading + "\n\n" + text))
     print(text)
     if failed:
         print(f"{failed} cases gave no figures", file=sys.stderr)
