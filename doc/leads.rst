@@ -62,19 +62,19 @@ Results
 
 .. table of make leads, start
 
-The table below comes from ``scripts/leads.py --cases leads_5p,leads_exc_10p,leads_sns_10p`` started
-on 2026-12-20 22:03 UTC at commit ``72f05dc``, on vm, 8 cores, Intel(R) Xeon(R) Processor @ 2.00GHz,
-at corner tt. Every block is a schematic, and the capacitor bank is extracted from its layout.
+The table below comes from ``make leads`` started on 2026-12-20 22:35 UTC at commit ``8376190``, on
+vm, 8 cores, Intel(R) Xeon(R) Processor @ 2.00GHz, at corner tt. Every block is a schematic, and the
+capacitor bank is extracted from its layout.
 
 ============= ======== ======== ======================== ==================== ================= ============ ============ ========== =============================
 Case          EXC lead SNS lead Codes 4.5 / 6.0 / 7.5 pF Error at 6.0 pF (fF) Nonlinearity (fF) v1 swing (V) v2 swing (V) Power (uW) Result
 ============= ======== ======== ======================== ==================== ================= ============ ============ ========== =============================
 Limit                                                    within 60            at most 1         at most 0.35 at most 0.35 at most 4
-leads_5p      5 pF     5 pF     3300 / 6795 / 10291      -7.75                0.215             0.271        0.0881       2.93       met
-leads_10p     10 pF    10 pF                                                                                                         failed: not run
-leads_exc_10p 10 pF    1 pF     3304 / 6802 / 10328      -4.74                6.01 *            0.427 *      0.0857       3.25       missed nonlinearity, v1_swing
-leads_sns_10p 1 pF     10 pF    3297 / 6791 / 10285      -9.46                0                 0.183        0.0945       2.67       met
-Worst                                                    -9.46                6.01              0.427        0.0945       3.25
+leads_5p      5 pF     5 pF     3300 / 6795 / 10290      -7.75                0                 0.27         0.0872       2.93       met
+leads_10p     10 pF    10 pF    3297 / 6792 / 10303      -9.04                3.43 *            0.325        0.0961       3.25       missed nonlinearity
+leads_exc_10p 10 pF    1 pF     3304 / 6802 / 10329      -4.74                6.22 *            0.425 *      0.0852       3.25       missed nonlinearity, v1_swing
+leads_sns_10p 1 pF     10 pF    3297 / 6791 / 10286      -9.46                0.215             0.183        0.094        2.67       met
+Worst                                                    -9.46                6.22              0.425        0.0961       3.25
 ============= ======== ======== ======================== ==================== ================= ============ ============ ========== =============================
 
 .. table of make leads, end
