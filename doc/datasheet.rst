@@ -54,8 +54,23 @@ Using the macro
 ---------------
 
 Connect the sensor between EXC and SNS with as little capacitance from either lead to ground as
-the package allows. SNS is a virtual ground, so lead capacitance does not enter the reading, but
-each picofarad adds to the first amplifier's load.
+the package allows. Both leads enter the reading:
+
+* The SNS lead is switched with the sense node between VSSA in phase 1 and the first
+  integrator's virtual ground in phase 2, which sits at the first amplifier's offset (-0.60 mV at
+  tt). Each packet then carries the lead's capacitance times that offset, so the reading moves by
+  ``C_SNS x Vos / VREF``, about -0.33 fF per pF of lead at tt. This is an offset that does not
+  depend on the sensor, and the calibration with the sensor removes it.
+* The EXC lead is charged from VREF in every packet, which costs ``C_EXC x VREF x 20 kHz`` from
+  the reference (0.58 uW more for 10 pF than for 1 pF at tt). It also slows EXC's falling edge at
+  the start of phase 2. The excitation driver matches that edge to the bank's plates for a lead of
+  a few picofarads. With 10 pF on EXC the plates' charge reaches the sense node first, the node
+  is not back at its virtual ground by the end of every phase 2, and the error depends on the
+  packet, so it costs linearity.
+
+At tt (``make leads``, ``doc/leads.rst``) the nonlinearity stays within 1 fF and the 6.0 pF
+reading within 60 fF with up to 10 pF on SNS (with 1 pF on EXC) and up to 5 pF on EXC (with 5 pF
+on SNS). With 10 pF on EXC the nonlinearity reads 6.2 fF, so keep the EXC lead at 5 pF or less.
 
 Reading a code
 ~~~~~~~~~~~~~~

@@ -47,11 +47,11 @@ SIGNOFF PASS, and `signoff run signoff/cdc_capbank.toml` ends SIGNOFF PASS.
 | Nonlinearity, 6.0 pF against the 4.5 and 7.5 pF line | convert | at most 1 fF | 0.21 fF tt, 0.24 fF ss_cold, 0.00 fF ff_hot | schematic | met |
 | Nonlinearity with mismatch, 5 fixed seeds | convert | at most 1 fF | 0.21 fF worst | schematic | met |
 | Active power at tt | convert | at most 4 uW (stretch 2 uW) | 2.67 uW | schematic | met (stretch not met) |
-| Wake-up, conversion 100 us after enable | wakeup | at most 2 fF | 0 fF at every corner | schematic | met |
+| Wake-up, conversion armed on the clock edge 100 us after enable | wakeup | at most 2 fF | 0 fF at every corner | schematic | met |
 | Power-down current at ff_hot | pd_current | at most 20 nA | 6.5 nA | schematic | met |
 | Phase margin, first integrator | stability | at least 55 deg | 63.1 deg worst (ff_hot) | schematic | met |
 | Phase margin, second integrator | stability | at least 55 deg | 66.1 deg worst (ff_hot) | schematic | met |
-| Bias start-up from zero | startup | at most 50 us | 10.2 us worst (ss_cold) | schematic | met |
+| Bias start-up from zero, VMID and both amplifiers' tails | startup | at most 50 us | 10.2 us worst (ss_cold) | schematic | met |
 | Noise at 6 pF, estimate from .noise and kT/C | model | at most 0.5 fF (stretch 0.3 fF) | 0.22 fF worst (ss_cold) | model | met (stretch met) |
 | INL over 4 to 8 pF, 5 seeds at each corner | model | at most 1 fF | 0.51 fF worst (ss_cold) | model | met |
 | Model against transistors at 6.0 pF | model | at most 1 fF | 0.43 fF worst (tt) | model and schematic | met |
@@ -77,6 +77,7 @@ The project's own rows, from the same runs:
 | Phase order: strobe after S2 opens, before S1 closes | phases | at least 2 ns and 5 ns | 13.9 ns and 10.6 ns worst (ff_hot) | met |
 | Threshold plates after S2 opens, settled before the strobe | phases | at least 2 ns and 1 ns | 8.1 ns (ff_hot) and 2.4 ns (ss_cold) worst | met |
 | Non-overlap and plate timing | phases | at least 5 ns | 19.7 ns worst (ff_hot) | met |
+| Reset window open outside the phase 1 meant to reset | phases | 0 ns | 0 ns at every corner | met |
 | VMID settling after a 7 pC reset kick | bias | at most 15 us | 9.9 us worst (ss_cold) | met |
 | Comparator leakage, strobe low | comparator | at most 2 nA | 0.21 nA worst (ff_hot) | met |
 
@@ -92,7 +93,7 @@ Four planted faults, each a patch that signoff applies to a copy, are caught in 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `capbank_via_on_neighbour` | a unit's bottom plate joined to its neighbour's route in the bank's layout script | LVS of `signoff/cdc_capbank.toml` |
-| `bias_kick_on_nb` | the bias start-up transistor's drain on the wrong gate line, so the bias never starts | bias_startup (90 us) |
+| `bias_kick_on_nb` | the bias start-up transistor's drain on the wrong gate line, so the bias never starts | bias_startup (200 us) |
 | `cint2_at_cs2_size` | the second integrator's capacitor drawn at the size of its sampling capacitor | inl, through the model's block runs |
 | `dwa_pointer_lags` | the DWA rotation restarted from unit 0 on packet 5, so every later fine packet starts k units behind | logic_bench |
 
@@ -153,7 +154,7 @@ the bank reads exactly 0 or 16383.
 A conversion that has started always finishes, including its last strobe, DOUT and DRDY, even when
 START falls during it. DRDY rises one clock cycle after the conversion's 80th cycle. Raise PD only
 after DRDY. At power-up, hold PD high for at least one whole CLK period, so that the control logic
-resets on both clock edges, and start the first conversion 100 us or more after PD falls. The
+resets on both clock edges, and arm the first conversion on a rising CLK edge 100 us or more after PD falls. The
 datasheet gives the whole sequence.
 
 ## Building and testing
@@ -177,7 +178,8 @@ Other targets:
 | `make layout picture` | draws the capacitor bank (`build/layout/cdc_capbank.gds`) and redraws its picture |
 | `make flow` | takes the control logic through the OpenROAD flow into `build/flow` (`doc/logic_flow.rst`) |
 | `make datasheet` | draws the datasheet's curves from the last `signoff run signoff/cdc.toml` |
-| `make crossed` | runs the short benches at ten crossed corners, outside CI (`doc/crossed_corners.rst`) |
+| `make crossed` | runs the short benches at ten crossed corners and conversions at four of them, outside CI (`doc/crossed_corners.rst`) |
+| `make leads` | converts 4.5, 6.0 and 7.5 pF at tt with 5 and 10 pF sensor leads, outside CI (`doc/leads.rst`) |
 
 To pass the tests (it installs what it uses, netlists every schematic, draws the bank, compiles the
 logic, runs the tests of the measurement scripts, the logic, the model and the ideal loop, then
@@ -196,6 +198,6 @@ logic, runs the tests of the measurement scripts, the logic, the model and the i
 | `benches/` | ngspice and Icarus testbenches, sensor model and the logic's bridges |
 | `scripts/` | the command benches' scripts, the estimate's fit, the crossed corners and the datasheet's plots |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `corners/` | the crossed corners, kept out of CI |
+| `corners/` | the crossed corners and the sensor lead cases, kept out of CI |
 | `tests/` | tests of the scripts, netlist ports, the logic, the model and the ideal loop; test cases and planted faults |
 | `doc/` | datasheet, model, logic bench, logic flow, design review, design failures, crossed corners, pictures |
