@@ -56,52 +56,91 @@ Corner               Process VDDA    Temp   Res and cap
 Results
 -------
 
-The figures below come from one run of ``make crossed`` on the schematic (every block as
-transistors with estimated wire loads, no mismatch). A star marks a figure that misses its row.
-The power-down row is held by the specification at ff_hot only, and is shown here for
-information.
+The figures below come from one run of ``make crossed`` started on 2026-12-20 at 22:35 UTC at
+commit ``8376190``, on this release's 8-core 2.0 GHz machine, on the schematic (every block as
+transistors with estimated wire loads, the capacitor bank extracted from its layout, no mismatch).
+A star marks a figure that misses its row. The power-down row is held by the specification at
+ff_hot only, and is shown here for information.
 
-===================== =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
-Row                   Limit       ss    ss    ff    ff    ss    ff    sf    sf    fs    fs
-                                  hv    lv    lv    hv    cold  hot   cold  hot   cold  hot
-                                  cold  hot   hot   cold  rc lo rc hi
-===================== =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
-upper_threshold       1 to 2      1.67  1.38  1.29  1.56  1.28  1.67  1.33  1.62  1.32  1.60
-lower_threshold       1 to 2      1.70  1.40  1.32  1.61  1.33  1.70  1.38  1.65  1.36  1.63
-middle_offset         +/- 20 mV   0.36  1.47  -3.62 -5.26 -3.23 0.52  -0.89 -2.60 -0.56 -1.10
-comparator_leakage    <= 2 nA     0.18  0.20  0.19  0.16  0.16  0.21  0.13  0.20  0.16  0.26
-vmid_kick_settling    <= 15 us    9.07  9.03  4.89  6.64  6.65  6.40  7.76  6.72  8.85  3.75
-bias_startup          <= 50 us    9.32  9.76  6.92  6.90  7.35  8.58  8.40  7.80  8.98  7.27
-bias_current          15 to 50 nA 24.7  27.9  34.3  30.2  30.5  27.4  24.0  31.7  25.6  33.4
-phase_margin_int1     >= 55 deg   62.0  64.0  64.9  64.6  69.0  58.7  66.0  61.3  69.1  61.5
-phase_margin_int2     >= 55 deg   68.5  65.7  64.6  67.3  61.5  70.6  68.0  68.4  64.0  65.1
-strobe_after_s2       >= 2 ns     17.9  31.8  22.4  12.7  31.3  14.4  30.0  17.2  23.1  15.7
-strobe_before_s1      >= 5 ns     13.2  23.4  17.7  9.98  23.1  10.2  24.4  12.9  18.3  10.8
-phase_gap             >= 5 ns     26.9  48.0  34.1  19.7  50.5  21.2  48.4  25.7  36.3  22.4
-phase_gap_back        >= 5 ns     31.1  55.2  40.1  22.7  54.4  24.5  54.4  30.1  41.4  26.5
-plates_after_s2       >= 5 ns     74.5  136   99.2  56.5  143   60.2  138   73.9  103   63.6
-plates_after_s1       >= 5 ns     22.2  39.9  29.9  17.2  37.5  19.7  33.9  22.5  30.9  22.3
-plates_after_s2_opens >= 2 ns     11.1  17.0  13.9  7.58  18.6  8.34  20.1  10.6  12.1  8.89
-upper_plate_before    >= 1 ns     2.60  2.85  3.58  1.98  3.05  2.32  2.72  2.66  2.28  2.94
-lower_plate_before    >= 1 ns     4.66  5.97  5.54  3.44  6.79  4.16  6.66  4.55  5.12  4.50
-power_down_current    <= 20 nA    5.90  4.66  4.74  5.92  4.42  6.49  4.36  6.36  4.24  6.28
-===================== =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+========================= =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+Row                       Limit       ss    ss    ff    ff    ss    ff    sf    sf    fs    fs
+                                      hv    lv    lv    hv    cold  hot   cold  hot   cold  hot
+                                      cold  hot   hot   cold  rc lo rc hi
+========================= =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+upper_threshold           1 to 2      1.67  1.38  1.29  1.56  1.28  1.67  1.33  1.62  1.32  1.60
+lower_threshold           1 to 2      1.70  1.40  1.32  1.61  1.33  1.70  1.38  1.65  1.36  1.63
+middle_offset             +/- 20 mV   0.36  1.47  -3.62 -5.26 -3.23 0.52  -0.89 -2.60 -0.56 -1.10
+comparator_leakage        <= 2 nA     0.18  0.20  0.19  0.16  0.16  0.21  0.13  0.20  0.16  0.26
+vmid_kick_settling        <= 15 us    9.07  9.03  4.90  6.64  6.65  6.40  7.73  6.72  8.85  3.75
+bias_startup              <= 50 us    25.4  25.7  19.5  18.8  21.3  23.5  22.3  20.3  25.6  22.7
+bias_current              15 to 50 nA 24.6  27.8  34.1  30.0  30.3  27.2  23.8  31.6  25.4  33.2
+phase_margin_int1         >= 55 deg   62.0  64.0  64.9  64.6  69.0  58.7  66.0  61.3  69.1  61.5
+phase_margin_int2         >= 55 deg   68.5  65.7  64.6  67.3  61.5  70.6  68.0  68.4  64.0  65.1
+strobe_after_s2           >= 2 ns     17.9  30.7  21.8  12.8  31.7  14.6  29.3  17.1  23.6  15.4
+strobe_before_s1          >= 5 ns     12.7  24.2  18.2  10.0  24.7  10.1  25.2  12.9  17.7  10.8
+phase_gap                 >= 5 ns     26.8  48.0  34.3  19.7  50.4  21.2  48.6  25.9  36.4  22.4
+phase_gap_back            >= 5 ns     30.7  54.9  40.0  22.8  56.4  24.7  54.4  30.1  41.3  26.2
+plates_after_s2           >= 5 ns     74.6  135   98.5  56.4  143   60.3  140   73.6  104   63.6
+plates_after_s1           >= 5 ns     22.2  39.7  29.8  17.1  37.5  19.8  33.9  22.4  30.9  22.3
+plates_after_s2_opens     >= 2 ns     11.3  16.8  11.5  7.85  21.1  8.60  16.1  10.4  15.0  8.74
+upper_plate_before_strobe >= 1 ns     2.56  2.73  2.65  1.93  3.70  2.28  1.73  2.67  3.53  2.96
+lower_plate_before_strobe >= 1 ns     4.88  6.44  5.00  3.51  7.34  4.20  5.86  4.73  6.30  4.47
+reset_outside_phase       0 ns        0     0     0     0     0     0     0     0     0     0
+power_down_current        <= 20 nA    5.92  4.67  4.75  5.94  4.44  6.51  4.38  6.39  4.25  6.30
+========================= =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 The ``ota`` bench feeds no row. Across the set its open-loop gain is 92.8 to 95.0 dB and its
-unity-gain frequency 0.96 to 1.25 MHz.
+unity-gain frequency 0.96 to 1.25 MHz. ``bias_startup`` is timed on the whole analog core, to the
+last of VMID and both amplifiers' tail currents. The phases bench also times the analog events that
+first use the logic's outputs, and ``ff_hv_cold`` has the earliest of them (PHI1 39.4 ns and PHI1P
+59.7 ns after CLK rises, the plates 92.5 ns after CLK falls), so the logic's output budgets are
+taken there (``doc/logic_flow.rst``).
+
+Conversions
+-----------
+
+The same run converted 4.5, 6.0 and 7.5 pF at four corners, with 1 pF on each sensor lead. Every
+row that the ``convert`` bench feeds is met except the first integrator's swing at ``ff_lv_hot``.
+The power rows are held at tt by the specification, and the figures here are for information.
+
+========================= ========= ================ ================ ================= =================
+Figure                    Limit     ss_hv_cold       ss_lv_hot        ff_lv_hot         ff_hv_cold
+========================= ========= ================ ================ ================= =================
+Codes at 4.5, 6.0, 7.5 pF           2148, 5257, 8366 2135, 5243, 8354 4678, 8633, 12587 4687, 8642, 12597
+Coarse bands                        2, 5, 8          2, 5, 8          4, 8, 12          4, 8, 12
+Reading error at 6.0 pF   +/- 60 fF -6.16 fF         -12.91 fF        -8.23 fF          -4.81 fF
+Nonlinearity              <= 1 fF   0 fF             0.72 fF          0.19 fF           0 fF
+v1 swing                  <= 0.35 V 0.337 V          0.336 V          0.461 V *         0.315 V
+v2 swing                  <= 0.35 V 0.089 V          0.082 V          0.084 V           0.082 V
+Power                     (tt only) 2.66 uW          2.49 uW          2.91 uW           3.00 uW
+CPU a conversion                    8.5 to 8.9 min   8.1 to 8.6 min   8.3 to 8.8 min    8.3 to 8.7 min
+========================= ========= ================ ================ ================= =================
+
+The v1 swing at ``ff_lv_hot`` stays listed here as a miss. It is a transient in the first 300 ns
+of phase 2 of the 7.5 pF conversion's 14-unit packets. The bank's plates rise on PHI2 and reach
+the sense node 15 ns later, while EXC falls half-way only 228 ns after PHI2. The sense node rises
+to 0.51 V and v1 follows to 0.46 V before OTA1 brings both back, and every packet still ends
+within 0.10 V of VMID, so the nonlinearity there is 0.19 fF. The plates' pull-up is driven from
+VREF, which stays at 1.8 V, while the excitation driver's pull-down gate follows VDDA, so at
+1.62 V and 70 C the falling EXC edge loses drive and the rising plates do not. The same imbalance
+is what a 10 pF EXC lead makes at tt (``doc/leads.rst``). Supplying the plate driver's gate
+inverter from VREF would scale both edges together, but that changes ``cdc_plate_driver``, which
+every plate and EXC share, and it is left to the margin work on the sensor's leads
+(``doc/failures.rst``). The swing at ``ss_hv_cold`` and ``ss_lv_hot`` (0.34 V) is close to the
+row, and the nonlinearity at ``ss_lv_hot`` (0.72 fF) is the largest of the set. Their waveforms were
+not examined.
 
 Tightest and missing figures
 ----------------------------
 
-Every block works at every crossed corner, and every figure of the set meets its row. The
+Every block works at every crossed corner, and every short bench's figure meets its row. The
 quantizer bench finds each threshold by successive approximation, and the middle comparator's
 offset on 2 v1 + 3 v2 stays within -5.3 to +1.5 mV, with the outer thresholds 1.28 to 1.70 unit
 steps from it. An earlier run of this set, with the quantizer and the read windows of the second
 release, read a middle offset of -46 mV at ff with either supply, and missed the lower spacing at
 sf and cold and at fs and cold. The first run with the resized quantizer found the upper
 threshold plate settling 0.97 ns before the strobe at ``ss_hv_cold`` and 0.02 ns after it at
-``sf_cold``, so the strobe driver's plate inverters were widened (``doc/failures.rst``). The
-converter itself was not run at the crossed corners.
+``sf_cold``, so the strobe driver's plate inverters were widened (``doc/failures.rst``).
 
 The first integrator's phase margin is the tightest of the other figures, at 58.7 deg at
 ``ff_hot_rc_high`` against 63.1 deg at ``ff_hot``. The worst configuration is the holding phase
@@ -114,27 +153,3 @@ transistors.
 An earlier run of this set found that ``pd_current`` gave no figure at ``sf_cold`` and
 ``ss_cold_rc_low``, because ngspice rejected a step behind the logic's co-simulation. The bench now
 drives the core's logic inputs at their power-down levels, and reads a figure at every corner.
-
-Conversions
------------
-
-Only the ``ff_lv_hot`` conversion has been run so far, alone with ``signoff sim
-corners/crossed.toml convert --corner ff_lv_hot --samples 0`` on 2026-12-20, on the schematic
-with the bank extracted, at commit ``c041c04`` with the sensor's lead parameters at their 1 pF
-defaults. It took 20 CPU-minutes. The other three conversion corners are still to be run by
-``make crossed``.
-
-========================= =========== =================================
-Figure                    Limit       ff_lv_hot
-========================= =========== =================================
-Codes at 4.5, 6.0, 7.5 pF             4678, 8633, 12587
-Reading error at 6.0 pF   +/- 60 fF   -8.23 fF
-Nonlinearity              <= 1 fF     0.19 fF
-v1 swing                  <= 0.35 V   0.460 V *
-v2 swing                  <= 0.35 V   0.083 V
-Power                     (tt only)   2.91 uW
-========================= =========== =================================
-
-The v1 swing is a transient in the first 300 ns of phase 2 of the 7.5 pF conversion, where the
-bank's plates reach the sense node before EXC falls. Its cause and the proposed fix are in
-``doc/failures.rst``.

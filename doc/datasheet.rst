@@ -96,9 +96,11 @@ Power-up, power-down and wake-up
 
 1. At power-up, hold PD high for at least one whole CLK period, with CLK running, so that the
    control logic resets on both clock edges.
-2. Release PD. The bias starts by itself and settles within 11 us.
-3. Raise START no earlier than 100 us after PD falls. The first conversion then lands within
-   2 fF of a conversion from a settled state.
+2. Release PD. The bias starts by itself, and VMID and both amplifiers' bias currents settle
+   within 28 us.
+3. Arm the first conversion on a rising CLK edge 100 us or more after PD falls, that is, with
+   START high at that edge. A conversion armed on the edge exactly 100 us after PD falls lands
+   within 2 fF of a conversion from a settled state.
 4. To power down, raise PD after DRDY. PD raised during a conversion aborts it without a DRDY.
    In power-down the phase generator stops, every plate rests at VSSA, the bias and both
    amplifiers are off, and the current from VDDA and VREF stays below 20 nA.
@@ -159,11 +161,11 @@ Electrical characteristics
      - 6.5 nA at ff_hot
      - at most 20 nA at ff_hot
      - schematic, ``pd_current``
-   * - Wake-up: conversion 100 us after PD falls, against a settled one
+   * - Wake-up: conversion armed on the CLK edge 100 us after PD falls, against a settled one
      - 0 / 0 / 0 fF
      - at most 2 fF
      - schematic, ``wakeup``
-   * - Bias start-up, from every node at ground
+   * - Start-up from every node at ground: VMID within 5 mV, both amplifiers' tail currents within 2 %
      - 8.3 / 10.2 / 6.6 us
      - at most 50 us
      - schematic, ``startup``
@@ -218,9 +220,12 @@ The reading is untrimmed, and its gain and offset error (the table above) must b
 the sensor. Note also the following limits of this release:
 
 * The active power meets 4 uW but not the 2 uW stretch row.
-* Crossed corners (for example fast process at 1.62 V and 70 C) were run with the short benches
-  only (``doc/crossed_corners.rst``). Every block meets its rows there, but no conversion was run
-  at those corners.
+* At the crossed corners (``doc/crossed_corners.rst``) every block meets its rows, and conversions
+  at four of them meet the reading and nonlinearity rows. At fast process, 1.62 V and 70 C the
+  first integrator swings 0.46 V about VMID for a few hundred nanoseconds, against the 0.35 V that
+  the design holds it to, because EXC falls later than the plates rise there.
+* Keep the EXC lead at 5 pF or less. With 10 pF on EXC the nonlinearity is 6.2 fF at tt
+  (``doc/leads.rst``).
 * Every block except the capacitor bank is simulated from its schematic with estimated wire loads.
   No other layout is drawn yet.
 * A conversion takes about four times the simulation time that the plan allows, and the whole
