@@ -126,23 +126,23 @@ Electrical characteristics
      -
      - design
    * - Reading error at 6.0 pF, untrimmed
-     - -6.5 / -6.2 / -7.8 fF; -25.1 to +12.8 fF over five mismatch seeds
+     - -6.5 / -6.6 / -7.8 fF; -43.7 to +12.2 fF over five mismatch seeds
      - within 30 fF at tt, 60 fF at every corner
      - schematic, ``convert``
    * - Nonlinearity: 6.0 pF code against the 4.5 to 7.5 pF line
-     - 0.21 / 0.24 / 0.00 fF; at most 0.21 fF over five seeds
+     - 0.00 / 0.24 / 0.00 fF; at most 0.21 fF over five seeds
      - at most 1 fF
      - schematic, ``convert``
    * - INL over 4 to 8 pF, against the 4.0 to 8.0 pF line
-     - 0.37 / 0.40 / 0.37 fF; 0.32 to 0.51 fF over five seeds at each corner
+     - 0.44 / 0.43 / 0.29 fF; 0.28 to 0.64 fF over five seeds at each corner
      - at most 1 fF
      - model, ``model``
    * - Input-referred noise at 6 pF (estimate)
-     - 0.19 / 0.22 / 0.16 fF rms
+     - 0.19 / 0.21 / 0.15 fF rms
      - at most 0.5 fF (stretch 0.3 fF)
      - model, ``model``
    * - Model against transistors, 6.0 pF
-     - 0.43 / 0.00 / 0.00 fF
+     - 0.00 / 0.96 / 0.00 fF
      - at most 1 fF
      - model and schematic, ``model``
    * - Reading at 7.69 pF, untrimmed
@@ -166,15 +166,15 @@ Electrical characteristics
      - at most 2 fF
      - schematic, ``wakeup``
    * - Start-up from every node at ground: VMID within 5 mV, both amplifiers' tail currents within 2 %
-     - 8.3 / 10.2 / 6.6 us
+     - 22.5 / 27.3 / 18.5 us
      - at most 50 us
      - schematic, ``startup``
    * - Phase margin, first and second integrator
-     - 64.0 / 67.4 / 63.1 deg and 67.0 / 66.4 / 66.1 deg
+     - 64.0 / 67.4 / 63.1 deg and 67.0 / 66.4 / 66.2 deg
      - at least 55 deg
      - schematic, ``stability``
    * - Integrator swing about VMID in the fine step, v1 and v2
-     - 0.26 / 0.25 / 0.24 V and 0.09 / 0.08 / 0.10 V
+     - 0.26 / 0.25 / 0.23 V and 0.09 / 0.09 / 0.09 V
      - at most 0.35 V
      - schematic, ``convert``
    * - Middle comparator offset on 2 v1 + 3 v2
@@ -182,7 +182,7 @@ Electrical characteristics
      - within 20 mV
      - schematic, ``quantizer``
    * - Logic setup and hold slack, slow and fast corners, 5 % derate
-     - 490.2 ns and 0.25 ns, no routing violation
+     - 25.9 ns and 0.26 ns, no routing violation
      - at least 0
      - routed netlist, ``flow``
 

@@ -113,30 +113,33 @@ glitch power and is a lower bound. Antenna diodes are the only cells allowed to 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/cdc.toml flow --corner tt --samples 0``.
+The figures below come from the ``flow`` run of ``signoff run signoff/cdc.toml`` in the clean-clone
+CI run that the README gives.
 
 ======================================= ============ ====================
 Row or figure                           Limit        Result
 ======================================= ============ ====================
-Setup slack (logic_setup_slack)         at least 0   28.90 ns, slow
-Hold slack (logic_hold_slack)           at least 0   0.262 ns, fast
+Setup slack (logic_setup_slack)         at least 0   25.94 ns, slow
+Hold slack (logic_hold_slack)           at least 0   0.260 ns, fast
 Routing violations                      0            0
 Slew, capacitance and fanout            0            0
-Power at typical, one conversion        0.3 uW       0.188 uW
+Power at typical, one conversion        0.3 uW       0.1875 uW
 Leakage at typical                                   0.0095 uW
 Utilization                                          33 %
 Cells                                                1585
 Flip-flops                                           65
-Run time                                             18.4 CPU-min, 11.6 min
+Run time                                             10.2 CPU-min, 6.8 min
 ======================================= ============ ====================
 
 The setup slack is that of the outputs against their budgets, and the worst path runs from the
-reset flip-flop to RST1 against its 32 ns. Synthesis keeps one flip-flop for RST1 and RST2, which
-are equal. The run shared the 8 cores with four ngspice runs, which lengthened its times. The
+reset flip-flop to RST1 against its 29 ns. Synthesis keeps one flip-flop for RST1 and RST2, which
+are equal. The run shared the 8 cores with the other runs of CI. The
 flow repairs hold to a margin of 0.1 ns. Most of the
 run time is routing.
 
-The power splits as follows, in nW at typical, against the previous logic and flow:
+The power splits as follows, in nW at typical, against the previous logic and flow. The split was
+taken before RST1 and RST2 moved to the rising edge, with a total of 187.9 nW against the 187.5 nW
+of the run above, and was not taken again:
 
 ============== ================ ==========
 Group          Previous         Now

@@ -43,22 +43,22 @@ SIGNOFF PASS, and `signoff run signoff/cdc_capbank.toml` ends SIGNOFF PASS.
 | Row | Bench | Limit | Result | Source | Status |
 |---|---|---|---|---|---|
 | Reading at 6.0 pF, typical (function_typ) | convert | within 30 fF | -6.5 fF at tt | schematic | met |
-| Reading at 6.0 pF, every corner (function) | convert | within 60 fF | -6.2 to -7.8 fF | schematic | met |
-| Nonlinearity, 6.0 pF against the 4.5 and 7.5 pF line | convert | at most 1 fF | 0.21 fF tt, 0.24 fF ss_cold, 0.00 fF ff_hot | schematic | met |
+| Reading at 6.0 pF, every corner (function) | convert | within 60 fF | -6.5 to -7.8 fF | schematic | met |
+| Nonlinearity, 6.0 pF against the 4.5 and 7.5 pF line | convert | at most 1 fF | 0.00 fF tt, 0.24 fF ss_cold, 0.00 fF ff_hot | schematic | met |
 | Nonlinearity with mismatch, 5 fixed seeds | convert | at most 1 fF | 0.21 fF worst | schematic | met |
 | Active power at tt | convert | at most 4 uW (stretch 2 uW) | 2.67 uW | schematic | met (stretch not met) |
 | Wake-up, conversion armed on the clock edge 100 us after enable | wakeup | at most 2 fF | 0 fF at every corner | schematic | met |
 | Power-down current at ff_hot | pd_current | at most 20 nA | 6.5 nA | schematic | met |
 | Phase margin, first integrator | stability | at least 55 deg | 63.1 deg worst (ff_hot) | schematic | met |
-| Phase margin, second integrator | stability | at least 55 deg | 66.1 deg worst (ff_hot) | schematic | met |
-| Bias start-up from zero, VMID and both amplifiers' tails | startup | at most 50 us | 10.2 us worst (ss_cold) | schematic | met |
-| Noise at 6 pF, estimate from .noise and kT/C | model | at most 0.5 fF (stretch 0.3 fF) | 0.22 fF worst (ss_cold) | model | met (stretch met) |
-| INL over 4 to 8 pF, 5 seeds at each corner | model | at most 1 fF | 0.51 fF worst (ss_cold) | model | met |
-| Model against transistors at 6.0 pF | model | at most 1 fF | 0.43 fF worst (tt) | model and schematic | met |
+| Phase margin, second integrator | stability | at least 55 deg | 66.2 deg worst (ff_hot) | schematic | met |
+| Bias start-up from zero, VMID and both amplifiers' tails | startup | at most 50 us | 27.3 us worst (ss_cold), 22.5 us tt | schematic | met |
+| Noise at 6 pF, estimate from .noise and kT/C | model | at most 0.5 fF (stretch 0.3 fF) | 0.21 fF worst (ss_cold) | model | met (stretch met) |
+| INL over 4 to 8 pF, 5 seeds at each corner | model | at most 1 fF | 0.64 fF worst (ss_cold) | model | met |
+| Model against transistors at 6.0 pF | model | at most 1 fF | 0.96 fF worst (ss_cold), 0.00 fF tt and ff_hot | model and schematic | met |
 | Logic bench, failed checks | logic | 0 | 0 | Icarus around the model | met |
 | Reset test, unknown outputs | logic | 0 | 0 | Icarus | met |
-| Setup slack, slow and fast, 5 % derate | flow | at least 0 | 490.2 ns | routed netlist | met |
-| Hold slack, slow and fast, 5 % derate | flow | at least 0 | 0.25 ns | routed netlist | met |
+| Setup slack, slow and fast, 5 % derate | flow | at least 0 | 25.9 ns | routed netlist | met |
+| Hold slack, slow and fast, 5 % derate | flow | at least 0 | 0.26 ns | routed netlist | met |
 | Routing violations | flow | 0 | 0 | routed layout | met |
 
 The project's own rows, from the same runs:
@@ -67,21 +67,21 @@ The project's own rows, from the same runs:
 |---|---|---|---|---|
 | Slew, capacitance and fanout of the routed logic | flow | 0 | 0 | met |
 | First integrator swing about VMID | convert | at most 0.35 V | 0.26 V worst (tt) | met |
-| Second integrator swing about VMID | convert | at most 0.35 V | 0.10 V worst (ff_hot) | met |
+| Second integrator swing about VMID | convert | at most 0.35 V | 0.09 V worst (tt) | met |
 | Reading at 7.69 pF, after large resets | wakeup | within 60 fF | -8.7 fF worst (ff_hot) | met |
-| First amplifier's bias current after start-up | startup | 15 to 50 nA | 22.8 to 36.6 nA | met |
+| First amplifier's bias current after start-up | startup | 15 to 50 nA | 22.6 to 36.4 nA | met |
 | Upper and lower threshold about the middle one | quantizer | 1 to 2 unit steps | 1.38 to 1.60 | met |
 | The same with mismatch, 5 fixed seeds | quantizer | 0.5 to 2.5 unit steps | 0.89 to 1.92 | met |
 | Middle comparator offset on 2 v1 + 3 v2 | quantizer | within 20 mV | -1.1 mV tt, +0.7 mV ss_cold, -4.7 mV ff_hot | met |
 | The same with mismatch, 5 fixed seeds | quantizer | within 20 mV | -14.2 to -1.1 mV | met |
-| Phase order: strobe after S2 opens, before S1 closes | phases | at least 2 ns and 5 ns | 13.9 ns and 10.6 ns worst (ff_hot) | met |
-| Threshold plates after S2 opens, settled before the strobe | phases | at least 2 ns and 1 ns | 8.1 ns (ff_hot) and 2.4 ns (ss_cold) worst | met |
+| Phase order: strobe after S2 opens, before S1 closes | phases | at least 2 ns and 5 ns | 14.1 ns and 10.6 ns worst (ff_hot) | met |
+| Threshold plates after S2 opens, settled before the strobe | phases | at least 2 ns and 1 ns | 8.2 ns and 2.5 ns worst (ff_hot) | met |
 | Non-overlap and plate timing | phases | at least 5 ns | 19.7 ns worst (ff_hot) | met |
 | Reset window open outside the phase 1 meant to reset | phases | 0 ns | 0 ns at every corner | met |
 | VMID settling after a 7 pC reset kick | bias | at most 15 us | 9.9 us worst (ss_cold) | met |
 | Comparator leakage, strobe low | comparator | at most 2 nA | 0.21 nA worst (ff_hot) | met |
 
-At tt the conversions read codes 3304, 6798 and 10293 for 4.5, 6.0 and 7.5 pF, with coarse bands
+At tt the conversions read codes 3304, 6798 and 10292 for 4.5, 6.0 and 7.5 pF, with coarse bands
 3, 6 and 10. The readings sit 6 to 8 fF low at every corner, which is a gain and offset error that
 the untrimmed rows allow. The unit and the baseline of every reading are the bank's own, read from
 the netlist that runs, so the extracted wiring between each bottom plate and the sense node (about
@@ -108,10 +108,10 @@ at the unit of each locked corner, over 4 to 8 pF in steps of 1/300 pF, rounding
 
 ## Simulation time
 
-One conversion (4.3 ms of simulated time) takes 8.4 to 9.8 CPU-minutes on one ngspice thread in CI
-on this release's machine (an 8-core 2.0 GHz machine) with every core busy, and 7.0 to 9.0 with a
-few other runs beside it (the `cpu_min_*` figures of `signoff sim signoff/cdc.toml convert --corner
-tt`). The second release's machine ran its conversion in 4 min 49 s. The plan asks for 2 minutes.
+One conversion (4.3 ms of simulated time) takes 7.4 to 8.1 CPU-minutes on one ngspice thread in CI
+on this release's machine (an 8-core 2.0 GHz machine) with every core busy (the `cpu_min_*`
+figures of the convert runs in the CI run below), and 6.4 to 7.5 with a few other runs beside it
+(`signoff sim signoff/cdc.toml convert` at ss_cold and ff_hot). The plan asks for 2 minutes.
 The decks use KLU, device bypass and steps of up to 5 us. About 340 of each clock cycle's 420 time
 points fall in the 200 ns after its two edges, where the phase generator, the logic's outputs, the
 strobe and the three latches switch one after another. Every looser solver setting that was tried
@@ -120,17 +120,19 @@ truncation tolerance of 3 for the logic's bridges, which saves about a quarter, 
 wrong code (`doc/failures.rst`), so the time is listed as open.
 
 Each run of a command bench converts one input at a time, so CI never runs more ngspice processes
-than `signoff` hands out cores. In CI a `convert` run, with three conversions, took 26 to 28
-minutes, a `wakeup` run, with two conversions and a power-down, 17 to 18 minutes, and a plain run
-of the model bench, with one conversion, 11 minutes. Their time-outs of 180, 150 and 60
+than `signoff` hands out cores. In CI a `convert` run, with three conversions, took 23 to 24
+minutes, a `wakeup` run, with two conversions and a power-down, 16 to 17 minutes, and a plain run
+of the model bench, with one conversion, 10 to 10.5 minutes. Their time-outs of 180, 150 and 60
 minutes keep each run within half of its time-out on a machine 2.5 times slower.
 
-`bash .ci/run` on a clean clone took 62 min 12 s on 8 cores, with no other simulation on the machine.
-Of that, the rows of `signoff run signoff/cdc.toml` took 2854 s, its three planted faults
-788 s, the tests 65 s and the drawn bank's own run about 30 s. The 33 conversions of the
-convert, wakeup and model benches make up most of it. The time is over the 30 minutes that CI aims
-at, and it is listed as open. On a machine with 2 cores it would take about four times as long,
-past CI's 120 minutes.
+`bash .ci/run` on a clean clone, with an empty HOME and `../shared` beside it, took 60 min 28 s on
+8 cores with no other simulation on the machine, and 356 CPU-minutes in all (21155 s of user and
+183 s of system time of every process of the run, from `/usr/bin/time -v`). Of that, the rows of
+`signoff run signoff/cdc.toml` took 2637 s, its three planted faults 872 s, the tests 89 s and the
+drawn bank's own run about 30 s. The 33 conversions of the convert, wakeup and model benches make
+up most of it. The time is over the 30 minutes and 180 CPU-minutes that CI aims at, and it is
+listed as open. On a machine with 2 cores the same CPU time would take about three hours, past
+CI's 120 minutes.
 
 Every open item, with its reason, is listed in `signoff/pending`.
 
