@@ -149,6 +149,11 @@ Every open item, with its reason, is listed in `signoff/pending`.
 | EXC, SNS | analog | drive and sense electrodes of the sensor |
 | DOUT[13:0], DRDY | output | code and its one-cycle strobe |
 
+Keep the sensor's EXC lead at 5 pF or less to ground. At tt every row holds with 5 pF on both leads
+and with 10 pF on SNS alone, while 10 pF on EXC costs 6.2 fF of nonlinearity (`make leads`,
+`doc/leads.rst`). The SNS lead moves the reading by about -0.33 fF per pF, an offset that the
+calibration with the sensor removes.
+
 One code step is Cu / 1024, so a reading is `C = Coff + DOUT * Cu / 1024` with Cu = 0.42 pF and
 Coff = 7 Cu at the typical corner. DOUT is clamped to 0 to 16383, and an input beyond either end of
 the bank reads exactly 0 or 16383.
