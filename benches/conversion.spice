@@ -9,7 +9,7 @@
 vdda vdda 0 {vdd}
 vref vrefsrc 0 {vref}
 rref vrefsrc vref 100
-.include clock.spice
+vclk clksrc 0 pulse(0 {dvdd} 25u 20n 20n 24.98u 50u)
 rclk clksrc clk 1k
 
 * PD spans one falling clock edge so the logic resets, then START is held for a single conversion
@@ -23,8 +23,9 @@ xsensor exc sns cdc_sensor cx={cx} cexc={cexc} csns={csns}
 xlogic clk pd start coml compm comph s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 base excen rst1 rst2
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 drdy cdc_logic
 
-* KLU and device bypass halve the run time. Steps up to 5 us cross the quiet part of each phase, and
-* every edge still sets its own step.
+* KLU and device bypass halve the run time. On the first release's circuit at tt they gave the same
+* code at 6.0 pF as the defaults. Steps up to 5 us cross the quiet part of each phase, and every
+* edge still sets its own step.
 .option klu bypass=1
 .tran 1u 4.3m 0 5u
 .save v(xcore.v1) v(xcore.v2) v(xcore.vmid) v(drdy) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
@@ -35,9 +36,6 @@ xlogic clk pd start coml compm comph s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s
 
 * integrator swings about VMID in the fine step, and the bank's own units, mismatch included
 .control
-* Restore ngspice's own truncation tolerance of 7, which the logic's bridges would cut to 1. With every
-* clock corner a breakpoint it gives the same decisions (doc/solver_settings.rst).
-set xtrtol=7
 run
 meas tran t_drdy when v(drdy)=0.8 rise=1
 meas tran i_vdda avg i(vdda) from=250u to=4250u

@@ -31,7 +31,6 @@ def write_deck(folder, body, parameters):
         text = "* " + text
     text = text.replace(".include ../spice/", f".include {ROOT}/spice/")
     text = text.replace(".include sensor.spice", f".include {ROOT}/benches/sensor.spice")
-    text = text.replace(".include clock.spice", f".include {ROOT}/benches/clock.spice")
     text = text.replace(".include logic.spice", f".include {folder}/logic.spice")
     text = text.replace(".include quantizer_thresholds.spice", f".include {ROOT}/benches/quantizer_thresholds.spice")
 
