@@ -647,3 +647,35 @@ gate inverter of each plate driver supplied from VREF, so that both edges scale 
 changes ``cdc_plate_driver``, which every plate and EXC share, and it has not been made or
 simulated. The row should hold this excursion, because the same edge imbalance with a larger EXC
 lead becomes a reading error (the section above), so v1_swing is the early warning of that path.
+
+Clock edges skipped at a truncation tolerance above 1
+------------------------------------------------------
+
+At a tolerance of 3, a conversion at tt lost the end of the clock's rising edge as a breakpoint at
+175, 275 and 425 us, and one 23 ns step carried the clock, the phase generator, the threshold plates,
+the strobe and PHI1 across their edges at once. The comparators then latched on that single step.
+A PWL source with ``r=`` lost corners too, while every corner listed in a plain PWL source was hit
+at tolerances of 1 to 12.
+The decks stay at a tolerance of 1, where no corner was lost, so the PULSE clock stays
+(``doc/solver_settings.rst``).
+
+Tolerance of 7 moved the codes by a drift, not by flips
+-------------------------------------------------------
+
+With every clock corner listed, ngspice's own tolerance of 7 took 0.49 of the third release's CPU
+time side by side and kept every decision of the first 700 us, but moved 14 of the 24 codes of the
+convert bench, one by two steps, and would have put ``model_agreement`` at ss_cold at 1.44 fF. The
+cause is a drift of the second integrator of about 0.6 mV a packet while OTA2 settles. A run at a
+relative tolerance of 1e-4 drifts as far from the adopted decks in the other direction, so the codes
+are reproducible to about two steps whatever the setting. The decks keep the tolerance of 1
+(``doc/solver_settings.rst``).
+
+Model packet deck at 1 us steps moved the fit
+---------------------------------------------
+
+Steps of up to 1 us, a PWL clock and two measured packets in place of five halved the CPU of each
+packet run and kept the 6.0 pF model code. At ss_cold, though, OTA1's offset in the loop moved by
+-77 uV and the switches' charge by +1.6 fC, which took ``inl`` from 0.429 to 0.560 fF (plain) and
+from 0.637 to 0.429 fF (seed 2). With three packets at tt the residues moved by only 0.01 to 0.02 fC,
+but at 0.2 us steps the charge a packet already wanders by 0.06 fC from packet to packet, and the
+model's ``inl`` moves by 0.035 fF for every 0.01 fC. The deck keeps its 0.2 us steps and five packets.
