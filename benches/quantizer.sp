@@ -3,8 +3,9 @@ quantizer thresholds with all three comparators on modelled integrator outputs
 vdd vdda 0 {vdd}
 vmid vmid 0 0.7
 
-* clock at 500 kHz, one strobe a cycle
-vclk clksrc 0 pulse(0 {vdd} 2u 5n 5n 995n 2u)
+* Clock at 500 kHz, one strobe a cycle. The clock and the y steps are PWL sources, because with
+* steps of up to 100 ns ngspice can skip the end of a PULSE edge.
+vclk clksrc 0 pwl(0 0 2u 0 2.005u {vdd} 3u {vdd} 3.005u 0 4u 0) r=2u
 rclk clksrc clk 1k
 vpd pd 0 pwl(0 {vdd} 0.7u {vdd} 0.72u 0)
 vnr rst 0 0
@@ -23,17 +24,17 @@ cv2 v2 0 0.35p
 vv2 v2src 0 0.7
 bv1 v1src 0 v=0.7+v(y)/2
 
-* Search y = 2 (v1 - vmid) + 3 (v2 - vmid) by successive approximation, ten strobes a comparator:
-* the middle one from 0 in cycles 1 to 10, then the lower one from 140 mV below the middle
-* threshold in cycles 11 to 20, then the upper one from 140 mV above it in cycles 21 to 30.
+* Search y = 2 (v1 - vmid) + 3 (v2 - vmid) by successive approximation, eight strobes a
+* comparator: the middle one from 0 in cycles 1 to 8, then the lower one from 140 mV below the
+* middle threshold in cycles 9 to 16, then the upper one from 140 mV above it in cycles 17 to 24.
 * After each decision y steps 300 ns into the cycle towards the threshold, by 64 mV halving
-* every cycle down to 1 mV.
-vstep step 0 pulse(0 1 2.3u 5n 5n 40n 2u)
-vlow low 0 pwl(0 0 22.4u 0 22.41u 1)
-vhigh high 0 pwl(0 0 42.4u 0 42.41u 1)
+* every cycle, so the eighth strobe is 1 mV from the seventh.
+vstep step 0 pwl(0 0 2.3u 0 2.305u 1 2.345u 1 2.35u 0 4.3u 0) r=2.3u
+vlow low 0 pwl(0 0 18.4u 0 18.41u 1)
+vhigh high 0 pwl(0 0 34.4u 0 34.41u 1)
 bacm 0 accm i=1p*v(step)/45n*u(time-3u)*(1-v(low))*max(64m*pow(0.5, floor((time-4u)/2u)), 1m)*(1-2*v(compm)/{vdd})
-bacl 0 accl i=1p*v(step)/45n*v(low)*(1-v(high))*max(64m*pow(0.5, floor((time-24u)/2u)), 1m)*(1-2*v(coml)/{vdd})
-bach 0 acch i=1p*v(step)/45n*v(high)*max(64m*pow(0.5, floor((time-44u)/2u)), 1m)*(1-2*v(comph)/{vdd})
+bacl 0 accl i=1p*v(step)/45n*v(low)*(1-v(high))*max(64m*pow(0.5, floor((time-20u)/2u)), 1m)*(1-2*v(coml)/{vdd})
+bach 0 acch i=1p*v(step)/45n*v(high)*max(64m*pow(0.5, floor((time-36u)/2u)), 1m)*(1-2*v(comph)/{vdd})
 cacm accm 0 1p
 cacl accl 0 1p
 cach acch 0 1p
@@ -48,9 +49,10 @@ cm compm 0 20f
 ch comph 0 20f
 
 * The logic's bridges hold a converter run at a truncation tolerance of 1, and so does this bench:
-* with the default, steps across the strobe moved the middle threshold by 9 mV.
+* with the default, steps across the strobe moved the middle threshold by 9 mV. Steps of up to
+* 100 ns between the events move each threshold by about 0.2 mV against 10 ns.
 .option trtol=1
-.tran 10n 62.6u
+.tran 10n 50.6u 0 100n
 .save v(vdda) v(v1) v(v2) v(vmid) v(coml) v(compm) v(comph)
 .csparam unit_step={vref*14.35*14.35/(63.1*63.1)}
 

@@ -9,15 +9,15 @@ let half = v(vdda)[0]/2
 * Bracket each threshold between the highest y that read 0 and the lowest y that read 1. y is read
 * 10 ns after the clock edge, before the strobe, and the decision 500 ns later.
 let first = vector(3)
-let first[0] = 11
+let first[0] = 9
 let first[1] = 1
-let first[2] = 21
+let first[2] = 17
 let below = vector(3)*0 - 1
 let above = vector(3)*0 + 1
 let m = 0
 while m < 3
   let n = first[m]
-  while n < first[m] + 10
+  while n < first[m] + 8
     let k = floor((2u + n*2u + 10n)/10n + 0.5)
     let kd = floor((2u + n*2u + 500n)/10n + 0.5)
     if m = 0

@@ -11,7 +11,9 @@ THRESHOLDS = ROOT / "benches/quantizer_thresholds.spice"
 VDD = 1.8
 VMID = 0.7
 UNIT_STEP = 1.8 * 14.35 * 14.35 / (63.1 * 63.1)
-FIRST = {"low": 11, "mid": 1, "high": 21}
+DECISIONS = 8
+CYCLES = 3 * DECISIONS + 1
+FIRST = {"low": 1 + DECISIONS, "mid": 1, "high": 1 + 2 * DECISIONS}
 FIGURES = ("threshold_low_mv", "offset_mid_mv", "threshold_high_mv", "lower_gap_units", "upper_gap_units")
 
 
@@ -22,12 +24,12 @@ def clock(cycle):
 def search(thresholds, v2_offset, decide=None):
     """y before each strobe and the decisions, as the bench's successive approximation makes them."""
     decide = decide or (lambda name, y: y > thresholds[name])
-    ys, decisions = [0.0] * 31, {name: [False] * 31 for name in FIRST}
+    ys, decisions = [0.0] * CYCLES, {name: [False] * CYCLES for name in FIRST}
     y = 0.0
     for name, start in sorted(FIRST.items(), key=lambda item: item[1]):
         if name != "mid":
-            y = ys[10] - 3 * v2_offset + (-0.14 if name == "low" else 0.14)
-        for step in range(10):
+            y = ys[DECISIONS] - 3 * v2_offset + (-0.14 if name == "low" else 0.14)
+        for step in range(DECISIONS):
             cycle = start + step
             ys[cycle] = y + 3 * v2_offset
             for other in FIRST:
@@ -40,7 +42,7 @@ def expected(ys, decisions):
     """Midpoint of each bracket, in V."""
     result = {}
     for name, start in FIRST.items():
-        cycles = range(start, start + 10)
+        cycles = range(start, start + DECISIONS)
         below = max(ys[n] for n in cycles if not decisions[name][n])
         above = min(ys[n] for n in cycles if decisions[name][n])
         result[name] = (below + above) / 2
@@ -53,13 +55,13 @@ def pwl(points):
 
 def deck(ys, decisions, v2_offset, saved=("v(vdda)", "v(v1)", "v(v2)", "v(vmid)", "v(coml)", "v(compm)", "v(comph)")):
     v1 = [(0, VMID + (ys[0] - 3 * v2_offset) / 2)]
-    for cycle in range(1, 31):
+    for cycle in range(1, CYCLES):
         level = VMID + (ys[cycle] - 3 * v2_offset) / 2
         v1 += [(clock(cycle - 1) + 300e-9, v1[-1][1]), (clock(cycle - 1) + 301e-9, level)]
     sources = [f"vv1 v1 0 pwl({pwl(v1)})"]
     for name, node in (("low", "coml"), ("mid", "compm"), ("high", "comph")):
         points = [(0, 0.0)]
-        for cycle in range(31):
+        for cycle in range(CYCLES):
             level = VDD if decisions[name][cycle] else 0.0
             points += [(clock(cycle) + 50e-9, points[-1][1]), (clock(cycle) + 51e-9, level)]
         sources.append(f"v{node} {node} 0 pwl({pwl(points)})")
@@ -69,7 +71,7 @@ def deck(ys, decisions, v2_offset, saved=("v(vdda)", "v(v1)", "v(v2)", "v(vmid)"
         f"vmid vmid 0 {VMID}",
         f"vv2 v2 0 {VMID + v2_offset}",
         *sources,
-        ".tran 10n 62.6u",
+        f".tran 10n {clock(CYCLES - 1) + 0.6e-6:.4g}",
         f".save {' '.join(saved)}",
         f".csparam unit_step={UNIT_STEP}",
         f".include {THRESHOLDS}",
