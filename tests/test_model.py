@@ -1,6 +1,7 @@
 """Tests of the model bench's measurements"""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -188,6 +189,16 @@ def test_packet_runs_stay_away_from_the_agreement_point():
     sensors = [model.packet_sensor(caps, units) for units in model.PACKET_UNITS]
     assert min(sensors) < 4.6e-12 and max(sensors) > 7.4e-12
     assert abs(model.DECK_SENSOR - model.AGREEMENT_INPUT) >= 1.5e-12
+
+
+def test_packet_deck_spans_the_packet_count():
+    text = (Path(model.ROOT) / "benches/model_packet.sp").read_text()
+    times = dict(re.findall(r"(?m)^meas tran (v1_start_v|v1_end_v) find \S+ at=(\d+)u$", text))
+    grounds = re.findall(r"(?m)^meas tran vg\d_end_v find v\(vg1\) at=\d+u$", text)
+    assert (int(times["v1_end_v"]) - int(times["v1_start_v"])) / 50 == model.PACKET_COUNT
+    assert len(grounds) == model.PACKET_COUNT
+    stop = float(re.search(r"(?m)^\.tran \S+ (\d+)u", text)[1])
+    assert stop > int(times["v1_end_v"])
 
 
 def test_packet_residue_refuses_a_missing_plate():
