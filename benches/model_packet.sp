@@ -10,7 +10,7 @@
 vdda vdda 0 {vdd}
 vref vrefsrc 0 {vref}
 rref vrefsrc vref 100
-vclk clksrc 0 pwl(0 0 25u 0 25.02u {dvdd} 50u {dvdd} 50.02u 0 75u 0) r=25u
+vclk clksrc 0 pulse(0 {dvdd} 25u 20n 20n 24.98u 50u)
 rclk clksrc clk 1k
 vpd pdsrc 0 pwl(0 {dvdd} 1u {dvdd} 1.1u 0)
 rpd pdsrc pd 1k
@@ -45,24 +45,26 @@ xsensor exc sns cdc_sensor cx={cx}
 xint1 vdda 0 vg1 v1 vmid ib1 pd r1 r1b amp1 amp1 cdc_int1
 xint2 vdda 0 v1 v2 vmid ib2 pd phi1 phi2e r2 r2b amp2 amp2 cdc_int2
 
-* Steps of at most 1 us and no device bypass: with 5 us steps and bypass, the virtual ground at
+* Steps of at most 0.2 us and no device bypass: with 5 us steps and bypass, the virtual ground at
 * the end of phase 2 wandered by 0.6 mV from packet to packet at ss_cold and the charge moved by
-* 0.5 fC a packet at tt. The clock is a PWL source, because ngspice can skip the end of a PULSE
-* edge once its steps are this long.
+* 0.5 fC a packet at tt
 .option klu
-.tran 0.1u 245u 0 1u
+.tran 0.1u 395u 0 0.2u
 .save v(v1) v(vmid) v(vg1)
 
-* v1 in phase 1 after the packets at 50 and 100 us, and after two more; the virtual ground at the
-* end of each of those two packets
+* v1 in phase 1 after the packets at 50 and 100 us, and after five more; the virtual ground at the
+* end of each of those five packets
 .control
 run
 let v1_about_mid = v(v1) - v(vmid)
 meas tran v1_start_v find v1_about_mid at=140u
-meas tran v1_end_v find v1_about_mid at=240u
+meas tran v1_end_v find v1_about_mid at=390u
 meas tran vg1_end_v find v(vg1) at=173u
 meas tran vg2_end_v find v(vg1) at=223u
-let vg_end_v = (vg1_end_v + vg2_end_v) / 2
+meas tran vg3_end_v find v(vg1) at=273u
+meas tran vg4_end_v find v(vg1) at=323u
+meas tran vg5_end_v find v(vg1) at=373u
+let vg_end_v = (vg1_end_v + vg2_end_v + vg3_end_v + vg4_end_v + vg5_end_v) / 5
 let packet_cint1_f = @c.xint1.xcint.c1[capacitance]
 print vg_end_v packet_cint1_f
 * bank plates from the netlist

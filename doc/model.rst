@@ -150,7 +150,7 @@ its run, on the netlist that signoff hands it, so the bank is the extracted one 
      - the bank's 16 units and baseline, the sense node in phase 2 with a 4.0 pF sensor, the second
        integrator's input
    * - ``benches/model_packet.sp``
-     - the front end, both integrators, the bias and the phase generator for four packets, with
+     - the front end, both integrators, the bias and the phase generator for seven packets, with
        the first ``units`` units against a sensor that matches them and the baseline: the charge
        each packet leaves and the first integrator's virtual ground. It runs twice, with 3 units
        (a sensor of about 4.4 pF) and with 11 units (about 7.9 pF)

@@ -26,7 +26,7 @@ DECK_SENSOR = 4e-12
 # The packet deck selects the first units against a sensor that matches them and the baseline, once
 # near each end of the sweep (about 4.4 and 7.9 pF), and the model takes the mean of the two
 PACKET_UNITS = (3, 11)
-PACKET_COUNT = 2
+PACKET_COUNT = 5
 PACKET_MARKER = "* bank plates from the netlist"
 
 NOISE_INPUT = 6e-12
