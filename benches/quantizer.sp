@@ -3,8 +3,8 @@ quantizer thresholds with all three comparators on modelled integrator outputs
 vdd vdda 0 {vdd}
 vmid vmid 0 0.7
 
-* Clock at 500 kHz, one strobe a cycle. The clock and the y steps are PWL sources, because with
-* steps of up to 100 ns ngspice can skip the end of a PULSE edge.
+* Clock at 500 kHz, one strobe a cycle. At steps of up to 100 ns every corner of the clock and of
+* the y steps was a time point, which looser tolerances do not keep (doc/solver_settings.rst).
 vclk clksrc 0 pwl(0 0 2u 0 2.005u {vdd} 3u {vdd} 3.005u 0 4u 0) r=2u
 rclk clksrc clk 1k
 vpd pd 0 pwl(0 {vdd} 0.7u {vdd} 0.72u 0)
