@@ -178,7 +178,7 @@ Electrical characteristics
      - at most 0.35 V
      - schematic, ``convert``
    * - Middle comparator offset on 2 v1 + 3 v2
-     - -1.1 / +0.7 / -4.7 mV; -14.2 to -1.1 mV over five seeds
+     - -1.3 / +0.6 / -4.9 mV; -14.3 to -1.3 mV over five seeds
      - within 20 mV
      - schematic, ``quantizer``
    * - Logic setup and hold slack, slow and fast corners, 5 % derate

@@ -72,8 +72,8 @@ The project's own rows, from the same runs:
 | First amplifier's bias current after start-up | startup | 15 to 50 nA | 22.6 to 36.4 nA | met |
 | Upper and lower threshold about the middle one | quantizer | 1 to 2 unit steps | 1.38 to 1.60 | met |
 | The same with mismatch, 5 fixed seeds | quantizer | 0.5 to 2.5 unit steps | 0.89 to 1.92 | met |
-| Middle comparator offset on 2 v1 + 3 v2 | quantizer | within 20 mV | -1.1 mV tt, +0.7 mV ss_cold, -4.7 mV ff_hot | met |
-| The same with mismatch, 5 fixed seeds | quantizer | within 20 mV | -14.2 to -1.1 mV | met |
+| Middle comparator offset on 2 v1 + 3 v2 | quantizer | within 20 mV | -1.3 mV tt, +0.6 mV ss_cold, -4.9 mV ff_hot | met |
+| The same with mismatch, 5 fixed seeds | quantizer | within 20 mV | -14.3 to -1.3 mV | met |
 | Phase order: strobe after S2 opens, before S1 closes | phases | at least 2 ns and 5 ns | 14.1 ns and 10.6 ns worst (ff_hot) | met |
 | Threshold plates after S2 opens, settled before the strobe | phases | at least 2 ns and 1 ns | 8.2 ns and 2.5 ns worst (ff_hot) | met |
 | Non-overlap and plate timing | phases | at least 5 ns | 19.7 ns worst (ff_hot) | met |
@@ -108,31 +108,38 @@ at the unit of each locked corner, over 4 to 8 pF in steps of 1/300 pF, rounding
 
 ## Simulation time
 
-One conversion (4.3 ms of simulated time) takes 7.4 to 8.1 CPU-minutes on one ngspice thread in CI
-on this release's machine (an 8-core 2.0 GHz machine) with every core busy (the `cpu_min_*`
-figures of the convert runs in the CI run below), and 6.4 to 7.5 with a few other runs beside it
-(`signoff sim signoff/cdc.toml convert` at ss_cold and ff_hot). The plan asks for 2 minutes.
-The decks use KLU, device bypass and steps of up to 5 us. About 340 of each clock cycle's 420 time
-points fall in the 200 ns after its two edges, where the phase generator, the logic's outputs, the
-strobe and the three latches switch one after another. Every looser solver setting that was tried
-either let the coarse search or a latched comparator go wrong or saved at most 7 %, and a
-truncation tolerance of 3 for the logic's bridges, which saves about a quarter, is one step from a
-wrong code (`doc/failures.rst`), so the time is listed as open.
+One conversion (4.3 ms of simulated time) takes 7.4 to 8.0 CPU-minutes at tt, 7.4 to 8.0 at
+ss_cold and 7.4 to 7.6 at ff_hot, on one ngspice thread in the CI run below (an 8-core 2.0 GHz
+machine with every core busy, the `cpu_min_*` figures of the convert runs). The plan asks for
+2 minutes, and the speed issue for 0.4 of the third release's conversion.
+
+The decks use KLU, device bypass, steps of up to 5 us and the truncation tolerance of 1 that
+ngspice sets once the logic's bridges are in the circuit. ngspice's own tolerance of 7, with every
+clock corner listed, took 0.49 of the third release's CPU time at tt, measured side by side on the
+same machine (3.24 against 6.68 CPU-minutes a conversion, commits 631fed5 and c281904), and kept
+every row of the convert bench. It moved 14 of the bench's 24 codes, though, one of them by two
+steps, and would have put the model against transistors at ss_cold at 1.44 fF. The codes are not
+converged to better than about two steps under any setting tried, the adopted one included, so the
+decks keep the tolerance of 1 and the time is listed as open. `doc/solver_settings.rst` has the
+table of codes under both settings and the runs behind it.
 
 Each run of a command bench converts one input at a time, so CI never runs more ngspice processes
-than `signoff` hands out cores. In CI a `convert` run, with three conversions, took 23 to 24
-minutes, a `wakeup` run, with two conversions and a power-down, 16 to 17 minutes, and a plain run
-of the model bench, with one conversion, 10 to 10.5 minutes. Their time-outs of 180, 150 and 60
-minutes keep each run within half of its time-out on a machine 2.5 times slower.
+than `signoff` hands out cores. `signoff` starts the runs in the order of the rows, so the convert
+runs, which the locked rows name first, start at once. In CI a `convert` run, with three
+conversions, took 23 to 24 minutes, a `wakeup` run, with two conversions and a power-down, 13 to
+13.5 minutes, a plain run of the model bench, with one conversion, 8.6 to 8.9 minutes, and the flow
+5 minutes. Their time-outs of 180, 150, 60 and 60 minutes keep each run within half of its time-out
+on a machine 2.5 times slower. The planted faults share the cores among them, so
+`cint2_at_cs2_size` reruns the model bench's 15 seeded runs two at a time.
 
-`bash .ci/run` on a clean clone, with an empty HOME and `../shared` beside it, took 60 min 28 s on
-8 cores with no other simulation on the machine, and 356 CPU-minutes in all (21155 s of user and
-183 s of system time of every process of the run, from `/usr/bin/time -v`). Of that, the rows of
-`signoff run signoff/cdc.toml` took 2637 s, its three planted faults 872 s, the tests 89 s and the
-drawn bank's own run about 30 s. The 33 conversions of the convert, wakeup and model benches make
-up most of it. The time is over the 30 minutes and 180 CPU-minutes that CI aims at, and it is
-listed as open. On a machine with 2 cores the same CPU time would take about three hours, past
-CI's 120 minutes.
+`bash .ci/run` on a clean clone, with an empty HOME and `../shared` beside it, took 55 min 34 s on
+8 cores with no other simulation on the machine, and 323 CPU-minutes in all (19197 s of user and
+174 s of system time of every process of the run, from `/usr/bin/time -v`, commit 5873019). Of
+that, the rows of `signoff run signoff/cdc.toml` took 2361 s, its three planted faults 894 s, the
+tests 54 s, and the build and the drawn bank's own run about 25 s. The 33 conversions of the convert, wakeup and
+model benches make up most of it. The time is over the 30 minutes and 180 CPU-minutes that CI aims
+at, and it is listed as open. On a machine with 2 cores the same CPU time would take about two and a
+half hours, past CI's 120 minutes.
 
 Every open item, with its reason, is listed in `signoff/pending`.
 
