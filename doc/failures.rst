@@ -665,10 +665,9 @@ Tolerance of 7 moved the codes by a drift, not by flips
 With every clock corner listed, ngspice's own tolerance of 7 took 0.49 of the third release's CPU
 time side by side and kept every decision of the first 700 us, but moved 14 of the 24 codes of the
 convert bench, one by two steps, and would have put ``model_agreement`` at ss_cold at 1.44 fF. The
-cause is a drift of the second integrator of about 0.6 mV a packet while OTA2 settles. A run at a
-relative tolerance of 1e-4 drifts as far from the adopted decks in the other direction, so the codes
-are reproducible to about two steps whatever the setting. The decks keep the tolerance of 1
-(``doc/solver_settings.rst``).
+cause is a drift of the second integrator of about 0.6 mV a packet while OTA2 settles. Runs at a
+relative tolerance of 1e-4 stand within one step of the adopted decks and up to three steps from the
+tolerance of 7, so the decks keep the tolerance of 1 (``doc/solver_settings.rst``).
 
 Model packet deck at 1 us steps moved the fit
 ---------------------------------------------

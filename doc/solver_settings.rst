@@ -57,7 +57,7 @@ of its threshold, and that decision flipped. The drift lies in the second integr
 of 7, and most of the difference builds up between 0.5 and 10 us after the falling edge, while OTA2
 settles.
 
-The adopted decks are no better converged. The table gives the drift of the same input against the
+The adopted decks drift too, only less. The table gives the drift of the same input against the
 adopted decks after 13 packets (0.9 to 1.55 ms) of that conversion, for other settings:
 
 .. list-table::
@@ -85,12 +85,38 @@ adopted decks after 13 packets (0.9 to 1.55 ms) of that conversion, for other se
      - +21.4 mV
      - 149 360
 
-The tightest setting drifts as far from the adopted decks as the tolerance of 7 does, in the other
-direction. The codes are therefore reproducible to about two steps under any of these settings, and
-the ``model_agreement`` row at ss_cold (0.96 fF, two steps) sits inside that spread. Newton accepts
-a node voltage within its relative tolerance of the last iteration, about 0.7 mV at the
-integrators' outputs, which is the size of the drift a packet. That is the likely floor, and it has
-not been confirmed.
+The tightest setting drifts from the adopted decks about as far as the tolerance of 7 does, in the
+other direction. Whole conversions at a relative tolerance of 1e-4 (tolerance 1, the decks of the
+CI run of commit 5873019 with only that option added, 14.8 to 16.4 CPU-minutes each) give these
+codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conversion
+     - Adopted decks
+     - Tolerance 7
+     - Relative tolerance 1e-4
+   * - tt, 4.5 / 6.0 / 7.5 pF
+     - 3304 / 6798 / 10292
+     - 3303 / 6798 / 10292
+     - 3304 / 6798 / 10293
+   * - ss_cold, 4.5 / 6.0 / 7.5 pF
+     - 2148 / 5256 / 8365
+     - 2147 / 5255 / 8363
+     - 2148 / 5257 / 8366
+   * - ff_hot, 4.5 / 6.0 / 7.5 pF
+     - 4679 / 8634 / 12589
+     - 4680 / 8634 / 12589
+     - 4679 / 8634 / 12589
+
+The adopted decks stand within one step of the tighter runs, and the tolerance of 7 within three, so
+the tolerance of 7 is the less accurate of the two. But the tighter runs move codes of the adopted
+decks too, by the same kind of drift, so no change of setting, even a more accurate one, keeps
+every code of today's decks. Against the tighter runs the model agrees at ss_cold within one step
+(5257 against its 5258). Newton accepts a node voltage within its relative tolerance of the last
+iteration, about 0.7 mV at the integrators' outputs, which is the size of the drift a packet. That
+is the likely floor, and it has not been confirmed.
 
 Two changes to the circuit were tried on copies of the ss_cold deck, to see whether the drift lives
 in one block. A ten times shorter load mirror in both OTAs (L = 2 um in place of the 20 um stacks) and

@@ -118,10 +118,12 @@ ngspice sets once the logic's bridges are in the circuit. ngspice's own toleranc
 clock corner listed, took 0.49 of the third release's CPU time at tt, measured side by side on the
 same machine (3.24 against 6.68 CPU-minutes a conversion, commits 631fed5 and c281904), and kept
 every row of the convert bench. It moved 14 of the bench's 24 codes, though, one of them by two
-steps, and would have put the model against transistors at ss_cold at 1.44 fF. The codes are not
-converged to better than about two steps under any setting tried, the adopted one included, so the
-decks keep the tolerance of 1 and the time is listed as open. `doc/solver_settings.rst` has the
-table of codes under both settings and the runs behind it.
+steps, and would have put the model against transistors at ss_cold at 1.44 fF. Conversions at a
+relative tolerance of 1e-4 stand within one step of the adopted decks and up to three steps from
+the tolerance of 7, so the decks keep the tolerance of 1 and the time is listed as open. Because
+even those tighter runs move some codes of the adopted decks by a step, through the same slow drift
+of the second integrator, no change of setting keeps every code. `doc/solver_settings.rst` has the
+table of codes under each setting and the runs behind it.
 
 Each run of a command bench converts one input at a time, so CI never runs more ngspice processes
 than `signoff` hands out cores. `signoff` starts the runs in the order of the rows, so the convert
