@@ -212,8 +212,8 @@ logic, runs the tests of the measurement scripts, the logic, the model and the i
 | `model/` | the behavioural model of the analog core, and the ideal loop |
 | `flow/` | the logic's OpenROAD configuration, constraints and timing and power scripts |
 | `benches/` | ngspice and Icarus testbenches, sensor model and the logic's bridges |
-| `scripts/` | the command benches' scripts, the estimate's fit, the crossed corners and the datasheet's plots |
+| `scripts/` | the command benches' scripts, the estimate's fit, the crossed corners, the solver table and the datasheet's plots |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `corners/` | the crossed corners and the sensor lead cases, kept out of CI |
 | `tests/` | tests of the scripts, netlist ports, the logic, the model and the ideal loop; test cases and planted faults |
-| `doc/` | datasheet, model, logic bench, logic flow, design review, design failures, crossed corners, pictures |
+| `doc/` | datasheet, model, logic bench, logic flow, design review, design failures, crossed corners, sensor leads, solver settings, pictures |
