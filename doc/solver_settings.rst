@@ -5,7 +5,8 @@ The conversion decks (``benches/conversion.spice``, ``benches/wakeup.spice``) ru
 device bypass, steps of up to 5 us and a truncation tolerance of 1. ngspice sets that tolerance
 itself once the logic's XSPICE bridges are in the circuit, and the decks keep it. A conversion then
 takes 6 to 8 CPU-minutes, against the 0.4 of the third release's conversion that the speed issue
-asks for. This page records the setting that came closest and why it is not used.
+asks for. This page records the setting that came closest and why it is not used. Every
+conversion here simulates the schematic with the capacitor bank extracted from its layout.
 
 Clock corners as breakpoints
 ----------------------------
