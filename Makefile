@@ -50,10 +50,12 @@ leads: all
 flow:
 	python3 scripts/cdc_flow.py
 
-# The datasheet's curves from the last full run of signoff/cdc.toml
+# The datasheet's curves and supply split from the last full run of signoff/cdc.toml
+RUN ?= the last run of signoff/cdc.toml in build/signoff/cdc
 datasheet:
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 scripts/plot_datasheet.py build/signoff/cdc
+	python3 scripts/power_table.py build/signoff/cdc "$(RUN)"
 
 check:
 	python3 -m pytest -q tests

@@ -78,4 +78,5 @@ meas tran v1_low min v1_about_mid from=450u to=4250u
 meas tran v2_high max v2_about_mid from=450u to=4250u
 meas tran v2_low min v2_about_mid from=450u to=4250u
 * bank unit and baseline from the netlist
+* supply current by block
 .endc

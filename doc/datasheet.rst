@@ -194,6 +194,19 @@ block as transistors with estimated wire loads and the capacitor bank extracted 
 same corner. The noise figure is an estimate: ngspice has no periodic noise analysis, so the
 model adds each amplifier's noise from ``.noise`` and the kT/C noise of each sampling.
 
+Where the power goes
+--------------------
+
+The table splits the current of one conversion at tt and 6.0 pF, 1 pF on each lead, by supply and by
+block. Each block's figure is the mean conduction current of its transistors whose drain or source
+sits on the supply, over the conversion (250 to 4250 us of the ``convert`` bench's 6.0 pF deck).
+Current that charges a capacitor from a supply averages to zero over a cycle, so the rows add up to
+the supply's mean current, and the rest rows give what is left: gate and junction leakage.
+
+.. table of the supply split, start
+
+.. table of the supply split, end
+
 Typical curves
 --------------
 

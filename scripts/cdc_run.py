@@ -6,6 +6,7 @@ from pathlib import Path
 
 import cdc_bank as bank
 import cdc_measure as measure
+import cdc_power as power
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -13,8 +14,12 @@ ROOT = Path(__file__).resolve().parent.parent
 LEADS = {"cexc": "1e-12", "csns": "1e-12"}
 
 
-def write_deck(folder, body, parameters):
-    """Write a deck from a bench body, with the corner's models and cells and the given .params."""
+def write_deck(folder, body, parameters, supply=False):
+    """Write a deck from a bench body, with the corner's models and cells and the given .params.
+
+    With supply set, the deck includes copies of the hand-written levels in which every leaf instance
+    draws its supplies through its own zero-volt source, and measures each source's mean current.
+    """
     folder.mkdir(parents=True, exist_ok=True)
 
     # Link the logic beside the deck: ngspice lowers the case of a path in sim_args
@@ -29,7 +34,16 @@ def write_deck(folder, body, parameters):
     # Keep a bench's own title line as a comment below the run's title
     if not text.startswith("*"):
         text = "* " + text
-    text = text.replace(".include ../spice/", f".include {ROOT}/spice/")
+    levels = ROOT / "spice"
+    if supply:
+        texts = {path.name: path.read_text() for path in sorted(levels.glob("*.spice"))}
+        written, sources = power.split(texts)
+        levels = folder / "split"
+        levels.mkdir(exist_ok=True)
+        for name, level in written.items():
+            (levels / name).write_text(level)
+        text = power.insert(text, sources)
+    text = text.replace(".include ../spice/", f".include {levels}/")
     text = text.replace(".include sensor.spice", f".include {ROOT}/benches/sensor.spice")
     text = text.replace(".include logic.spice", f".include {folder}/logic.spice")
     text = text.replace(".include quantizer_thresholds.spice", f".include {ROOT}/benches/quantizer_thresholds.spice")
@@ -48,9 +62,9 @@ def write_deck(folder, body, parameters):
     return deck
 
 
-def simulate(folder, body, parameters):
+def simulate(folder, body, parameters, supply=False):
     """Run one deck on one ngspice thread and return its values."""
-    return run_deck(folder, body, write_deck(folder, body, parameters))
+    return run_deck(folder, body, write_deck(folder, body, parameters, supply))
 
 
 def run_deck(folder, body, deck):

@@ -8,10 +8,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cdc_measure as measure  # noqa: E402
+import cdc_power as power  # noqa: E402
 import cdc_run  # noqa: E402
 
 # The line runs through the outer two
 SENSORS = {"4p5": 4.5e-12, "6p0": 6.0e-12, "7p5": 7.5e-12}
+
+# The conversion whose current is split by block
+SPLIT = "6p0"
 
 
 def leads(arguments=None):
@@ -38,7 +42,8 @@ def main(arguments=None):
     logs, minutes = {}, {}
     for name, cx in SENSORS.items():
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        logs[name] = cdc_run.simulate(base / f"cx{name}", "conversion.spice", {"cx": repr(cx), **parameters})
+        logs[name] = cdc_run.simulate(base / f"cx{name}", "conversion.spice", {"cx": repr(cx), **parameters},
+                                      supply=name == SPLIT)
         minutes[name] = measure.cpu_minutes(before, resource.getrusage(resource.RUSAGE_CHILDREN))
 
     points, powers, swings1, swings2 = [], [], [], []
@@ -59,6 +64,13 @@ def main(arguments=None):
         if name == "6p0":
             print(f"cu_ff = {unit * 1e15:.4f}")
             print(f"coff_ff = {baseline * 1e15:.4f}")
+        if name == SPLIT:
+            texts = {path.name: path.read_text() for path in sorted((cdc_run.ROOT / "spice").glob("*.spice"))}
+            _, sources = power.split(texts)
+            print(f"vdda_{name}_na = {-supply * 1e9:.3f}")
+            print(f"vref_{name}_na = {-reference * 1e9:.3f}")
+            for key, current in power.by_block(sources, values, supply, reference).items():
+                print(f"{key}_{name}_na = {current * 1e9:.3f}")
 
     print(f"nonlinearity_ff = {measure.nonlinearity(points) * 1e15:.4f}")
     print(f"power_uw = {max(powers) * 1e6:.4f}")
