@@ -678,3 +678,16 @@ packet run and kept the 6.0 pF model code. At ss_cold, though, OTA1's offset in 
 from 0.637 to 0.429 fF (seed 2). With three packets at tt the residues moved by only 0.01 to 0.02 fC,
 but at 0.2 us steps the charge a packet already wanders by 0.06 fC from packet to packet, and the
 model's ``inl`` moves by 0.035 fF for every 0.01 fC. The deck keeps its 0.2 us steps and five packets.
+
+Transistor drain currents did not add up to the supply
+------------------------------------------------------
+
+The first split of the converting current summed the mean drain current (``@m...[id]``) of every
+transistor whose drain or source sits on a supply. At tt and 6.0 pF these summed to 1044 nA on
+VDDA against the 866 nA that the supply gave. A comparator alone, strobed at 20 kHz, showed the
+same: its supply transistors' drain currents summed to 84.5 nA against 12.2 nA from its supply. The
+drain current that ngspice reports for a switching device is not the current that its supply
+terminal carries, so it cannot be summed for the dynamic blocks. The split now puts a zero-volt
+source in each leaf instance's supply line, in copies of the hand-written levels written beside the
+deck, and its rows add up to the supply's current within 0.1 nA. The 6.0 pF code at tt is the same
+with and without these sources (6798).
