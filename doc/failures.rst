@@ -678,3 +678,20 @@ packet run and kept the 6.0 pF model code. At ss_cold, though, OTA1's offset in 
 from 0.637 to 0.429 fF (seed 2). With three packets at tt the residues moved by only 0.01 to 0.02 fC,
 but at 0.2 us steps the charge a packet already wanders by 0.06 fC from packet to packet, and the
 model's ``inl`` moves by 0.035 fF for every 0.01 fC. The deck keeps its 0.2 us steps and five packets.
+
+Bias core at a quarter of its current settled too slowly
+--------------------------------------------------------
+
+To bring the bias block near its 80 nA budget, the beta multiplier first ran at 4.7 nA (each core
+resistor twice its half-current length), with IB1 and IB2 restored by m=4 copies of the old mirror
+units. IB1 and IB2 stayed within 1.6 % of their old values and the bias bench met every figure, but
+the start-up bench (commit c707da6) read 44.9, 53.4 and 35.1 us at tt, ss_cold and ff_hot. The
+start-up kick overshoots the core to about 1.9 uA, and at 4.7 nA the core then recovers with a
+time constant of about 8 us through the gate load on ``nb`` (now 48 um2 of MO1 alone), so the
+replica and VMID stayed more than 5 mV high until 63 us at ss_cold. A wider output stage (12 % more
+quiescent current) only moved that to 51.2 us. The core now runs at 6.2 nA, a third of its old
+current, where the start-up bench reads 34.4, 42.0 and 26.6 us.
+
+Two output-stage lengths were tried on the bias bench and dropped: MPO and MPR at L=1 needed 15 %
+more quiescent current than at L=0.5 for the same kick settling, and MNO and MNR at L=0.5 4 % more
+than at L=1. At L=0.35, MPO needed 6 % less than at L=0.5.

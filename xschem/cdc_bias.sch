@@ -112,21 +112,21 @@ C {lab_pin.sym} 740 -1170 0 1 {name=l43 lab=pb}
 C {lab_pin.sym} 700 -1200 0 0 {name=l44 lab=pb}
 C {lab_pin.sym} 740 -1230 0 1 {name=l45 lab=VDDA}
 C {lab_pin.sym} 740 -1200 0 1 {name=l46 lab=VDDA}
-T {L=8 for mirror match and low DIBL, 4.7 nA} 810 -1210 0 0 0.2 0.2 {}
+T {L=8 for mirror match and low DIBL, 6.2 nA} 810 -1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -1040 0 0 {name=MPA L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 740 -1010 0 1 {name=l47 lab=nb}
 C {lab_pin.sym} 700 -1040 0 0 {name=l48 lab=pb}
 C {lab_pin.sym} 740 -1070 0 1 {name=l49 lab=VDDA}
 C {lab_pin.sym} 740 -1040 0 1 {name=l50 lab=VDDA}
-T {L=8 for mirror match and low DIBL, 4.7 nA} 810 -1050 0 0 0.2 0.2 {}
+T {L=8 for mirror match and low DIBL, 6.2 nA} 810 -1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -880 0 0 {name=MN1 L=4 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 740 -910 0 1 {name=l51 lab=nb}
 C {lab_pin.sym} 700 -880 0 0 {name=l52 lab=nb}
 C {lab_pin.sym} 740 -850 0 1 {name=l53 lab=VSSA}
 C {lab_pin.sym} 740 -880 0 1 {name=l54 lab=VSSA}
-T {unit of K=4, subthreshold at 4.7 nA} 810 -890 0 0 0.2 0.2 {}
+T {unit of K=4, subthreshold at 6.2 nA} 810 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -720 0 0 {name=MN2A L=4 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 740 -750 0 1 {name=l55 lab=pb}
@@ -155,113 +155,113 @@ C {lab_pin.sym} 700 -240 0 0 {name=l68 lab=nb}
 C {lab_pin.sym} 740 -210 0 1 {name=l69 lab=rs}
 C {lab_pin.sym} 740 -240 0 1 {name=l70 lab=VSSA}
 T {one of four copies of MN1, K=4} 810 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 -80 0 0 {name=R1 W=0.35 L=2630 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 -80 0 0 {name=R1 W=0.35 L=1985 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 -110 0 1 {name=l71 lab=rs}
 C {lab_pin.sym} 720 -50 0 1 {name=l72 lab=r1}
 C {lab_pin.sym} 700 -80 0 0 {name=l73 lab=VSSA}
-T {four units: n Ut ln4 / 4.7 nA, L trimmed so IB1 and IB2 keep their values} 810 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 80 0 0 {name=R2 W=0.35 L=2630 model=res_high_po spiceprefix=X mult=1}
+T {four units: n Ut ln4 / 6.2 nA, L trimmed so IB1 and IB2 keep their values} 810 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 80 0 0 {name=R2 W=0.35 L=1985 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 50 0 1 {name=l74 lab=r1}
 C {lab_pin.sym} 720 110 0 1 {name=l75 lab=r2}
 C {lab_pin.sym} 700 80 0 0 {name=l76 lab=VSSA}
-T {four units: n Ut ln4 / 4.7 nA, L trimmed so IB1 and IB2 keep their values} 810 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 240 0 0 {name=R3 W=0.35 L=2630 model=res_high_po spiceprefix=X mult=1}
+T {four units: n Ut ln4 / 6.2 nA, L trimmed so IB1 and IB2 keep their values} 810 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 240 0 0 {name=R3 W=0.35 L=1985 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 210 0 1 {name=l77 lab=r2}
 C {lab_pin.sym} 720 270 0 1 {name=l78 lab=r3}
 C {lab_pin.sym} 700 240 0 0 {name=l79 lab=VSSA}
-T {four units: n Ut ln4 / 4.7 nA, L trimmed so IB1 and IB2 keep their values} 810 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 400 0 0 {name=R4 W=0.35 L=2630 model=res_high_po spiceprefix=X mult=1}
+T {four units: n Ut ln4 / 6.2 nA, L trimmed so IB1 and IB2 keep their values} 810 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 400 0 0 {name=R4 W=0.35 L=1985 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 370 0 1 {name=l80 lab=r3}
 C {lab_pin.sym} 720 430 0 1 {name=l81 lab=VSSA}
 C {lab_pin.sym} 700 400 0 0 {name=l82 lab=VSSA}
-T {four units: n Ut ln4 / 4.7 nA, L trimmed so IB1 and IB2 keep their values} 810 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -1200 0 0 {name=MO1 L=4 W=3 nf=3 mult=4 model=nfet_01v8 spiceprefix=X
+T {four units: n Ut ln4 / 6.2 nA, L trimmed so IB1 and IB2 keep their values} 810 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -1200 0 0 {name=MO1 L=4 W=3 nf=3 mult=3 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 -1230 0 1 {name=l83 lab=IBIAS1}
 C {lab_pin.sym} 1120 -1200 0 0 {name=l84 lab=nb}
 C {lab_pin.sym} 1160 -1170 0 1 {name=l85 lab=VSSA}
 C {lab_pin.sym} 1160 -1200 0 1 {name=l86 lab=VSSA}
-T {six copies of MN1 (m=4 of the nf=3 unit keeps the mirror error over corners), 28 nA} 1230 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -1040 0 0 {name=MO2 L=4 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+T {4.5x MN1 as m=3 of the old nf=3 unit, so the mirror error over corners stays, 28 nA} 1230 -1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -1040 0 0 {name=MO2 L=4 W=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 -1070 0 1 {name=l87 lab=IBIAS2}
 C {lab_pin.sym} 1120 -1040 0 0 {name=l88 lab=nb}
 C {lab_pin.sym} 1160 -1010 0 1 {name=l89 lab=VSSA}
 C {lab_pin.sym} 1160 -1040 0 1 {name=l90 lab=VSSA}
-T {two copies of MN1 as m=4 of the nf=1 unit, 9.4 nA} 1230 -1050 0 0 0.2 0.2 {}
+T {1.5x MN1 as m=3 of the old nf=1 unit, 9.4 nA} 1230 -1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 -880 0 0 {name=MPT1 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 -850 0 1 {name=l91 lab=gn}
 C {lab_pin.sym} 1120 -880 0 0 {name=l92 lab=pb}
 C {lab_pin.sym} 1160 -910 0 1 {name=l93 lab=VDDA}
 C {lab_pin.sym} 1160 -880 0 1 {name=l94 lab=VDDA}
-T {4.7 nA into the VMID stack} 1230 -890 0 0 0.2 0.2 {}
+T {6.2 nA into the VMID stack} 1230 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 -720 0 0 {name=MPT2 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 -690 0 1 {name=l95 lab=gn}
 C {lab_pin.sym} 1120 -720 0 0 {name=l96 lab=pb}
 C {lab_pin.sym} 1160 -750 0 1 {name=l97 lab=VDDA}
 C {lab_pin.sym} 1160 -720 0 1 {name=l98 lab=VDDA}
-T {4.7 nA into the VMID stack} 1230 -730 0 0 0.2 0.2 {}
+T {6.2 nA into the VMID stack} 1230 -730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 -560 0 0 {name=MNR L=1 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 -590 0 1 {name=l99 lab=gn}
 C {lab_pin.sym} 1120 -560 0 0 {name=l100 lab=gn}
 C {lab_pin.sym} 1160 -530 0 1 {name=l101 lab=x}
 C {lab_pin.sym} 1160 -560 0 1 {name=l102 lab=VSSA}
-T {replica of MNO, 9.4 nA, LVT for headroom at 1.62 V} 1230 -570 0 0 0.2 0.2 {}
+T {replica of MNO, 12 nA, LVT for headroom at 1.62 V} 1230 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -400 0 0 {name=MPR L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 -370 0 1 {name=l103 lab=gp}
 C {lab_pin.sym} 1120 -400 0 0 {name=l104 lab=gp}
 C {lab_pin.sym} 1160 -430 0 1 {name=l105 lab=x}
 C {lab_pin.sym} 1160 -400 0 1 {name=l106 lab=VDDA}
-T {replica of MPO, 2.3 nA, LVT keeps gp above VSSA, well on VDDA like MPO} 1230 -410 0 0 0.2 0.2 {}
+T {replica of MPO, 3 nA, LVT keeps gp above VSSA, well on VDDA like MPO} 1230 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -240 0 0 {name=MNS L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 -270 0 1 {name=l107 lab=gp}
 C {lab_pin.sym} 1120 -240 0 0 {name=l108 lab=nb}
 C {lab_pin.sym} 1160 -210 0 1 {name=l109 lab=VSSA}
 C {lab_pin.sym} 1160 -240 0 1 {name=l110 lab=VSSA}
-T {2.3 nA sink, leaves 7 nA in MND} 1230 -250 0 0 0.2 0.2 {}
+T {3 nA sink, leaves 9 nA in MND} 1230 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -80 0 0 {name=MND L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 -110 0 1 {name=l111 lab=x}
 C {lab_pin.sym} 1120 -80 0 0 {name=l112 lab=x}
 C {lab_pin.sym} 1160 -50 0 1 {name=l113 lab=xr}
 C {lab_pin.sym} 1160 -80 0 1 {name=l114 lab=VSSA}
-T {L=16 at 7 nA: VGS near 0.6 V, falls with temperature} 1230 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1140 80 0 0 {name=RM1 W=0.35 L=4800 model=res_high_po spiceprefix=X mult=1}
+T {L=16 at 9 nA: VGS near 0.6 V, falls with temperature} 1230 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 80 0 0 {name=RM1 W=0.35 L=3100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1140 50 0 1 {name=l115 lab=xr}
 C {lab_pin.sym} 1140 110 0 1 {name=l116 lab=xr1}
 C {lab_pin.sym} 1120 80 0 0 {name=l117 lab=VSSA}
-T {PTAT part of VMID, 0.1 V at 7 nA} 1230 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1140 240 0 0 {name=RM2 W=0.35 L=4800 model=res_high_po spiceprefix=X mult=1}
+T {PTAT part of VMID, 0.1 V at 9 nA} 1230 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 240 0 0 {name=RM2 W=0.35 L=3100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1140 210 0 1 {name=l118 lab=xr1}
 C {lab_pin.sym} 1140 270 0 1 {name=l119 lab=xr2}
 C {lab_pin.sym} 1120 240 0 0 {name=l120 lab=VSSA}
-T {PTAT part of VMID, 0.1 V at 7 nA} 1230 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1140 400 0 0 {name=RM3 W=0.35 L=4800 model=res_high_po spiceprefix=X mult=1}
+T {PTAT part of VMID, 0.1 V at 9 nA} 1230 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 400 0 0 {name=RM3 W=0.35 L=3100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1140 370 0 1 {name=l121 lab=xr2}
 C {lab_pin.sym} 1140 430 0 1 {name=l122 lab=xr3}
 C {lab_pin.sym} 1120 400 0 0 {name=l123 lab=VSSA}
-T {PTAT part of VMID, 0.1 V at 7 nA} 1230 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1140 560 0 0 {name=RM4 W=0.35 L=4800 model=res_high_po spiceprefix=X mult=1}
+T {PTAT part of VMID, 0.1 V at 9 nA} 1230 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 560 0 0 {name=RM4 W=0.35 L=3100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1140 530 0 1 {name=l124 lab=xr3}
 C {lab_pin.sym} 1140 590 0 1 {name=l125 lab=VSSA}
 C {lab_pin.sym} 1120 560 0 0 {name=l126 lab=VSSA}
-T {PTAT part of VMID, 0.1 V at 7 nA} 1230 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 -1200 0 0 {name=MNO L=1 W=9 nf=9 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {PTAT part of VMID, 0.1 V at 9 nA} 1230 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 -1200 0 0 {name=MNO L=1 W=7 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 -1230 0 1 {name=l127 lab=VDDA}
 C {lab_pin.sym} 1540 -1200 0 0 {name=l128 lab=gn}
 C {lab_pin.sym} 1580 -1170 0 1 {name=l129 lab=VMID}
 C {lab_pin.sym} 1580 -1200 0 1 {name=l130 lab=VSSA}
-T {4.5x MNR, about 60 nA: pull-up, sized for the 15 us kick row at ss_cold} 1650 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -1040 0 0 {name=MPO L=0.35 W=16 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {3.5x MNR, about 62 nA: pull-up, sized for the 15 us kick row at ss_cold} 1650 -1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -1040 0 0 {name=MPO L=0.35 W=13 nf=13 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 -1010 0 1 {name=l131 lab=VSSA}
 C {lab_pin.sym} 1540 -1040 0 0 {name=l132 lab=gp}
 C {lab_pin.sym} 1580 -1070 0 1 {name=l133 lab=VMID}
 C {lab_pin.sym} 1580 -1040 0 1 {name=l134 lab=VDDA}
-T {16x MPR: pull-down, well on VDDA so VMID drives it through the source, L=0.35 settles faster} 1650 -1050 0 0 0.2 0.2 {}
+T {13x MPR: pull-down, well on VDDA so VMID drives it through its source, L=0.35 settles faster} 1650 -1050 0 0 0.2 0.2 {}
