@@ -692,6 +692,10 @@ replica and VMID stayed more than 5 mV high until 63 us at ss_cold. A wider outp
 quiescent current) only moved that to 51.2 us. The core now runs at 6.2 nA, a third of its old
 current, where the start-up bench reads 34.4, 42.0 and 26.6 us.
 
+Shrinking MPT1 and MPT2 to W=1 L=4 to unload ``pb`` did not help either. At the same W/L as MPB
+they no longer copy its current in weak inversion, and the start-up bench at ss_cold settled VMID
+at 0.99 V. Every mirror in the cell keeps its unit geometry.
+
 Two output-stage lengths were tried on the bias bench and dropped: MPO and MPR at L=1 needed 15 %
 more quiescent current than at L=0.5 for the same kick settling, and MNO and MNR at L=0.5 4 % more
 than at L=1. At L=0.35, MPO needed 6 % less than at L=0.5.
