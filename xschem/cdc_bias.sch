@@ -203,13 +203,13 @@ C {lab_pin.sym} 1120 -720 0 0 {name=l96 lab=pb}
 C {lab_pin.sym} 1160 -750 0 1 {name=l97 lab=VDDA}
 C {lab_pin.sym} 1160 -720 0 1 {name=l98 lab=VDDA}
 T {6.2 nA into the VMID stack} 1230 -730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 -560 0 0 {name=MNR L=1 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 -560 0 0 {name=MNR L=2 W=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 -590 0 1 {name=l99 lab=gn}
 C {lab_pin.sym} 1120 -560 0 0 {name=l100 lab=gn}
 C {lab_pin.sym} 1160 -530 0 1 {name=l101 lab=x}
 C {lab_pin.sym} 1160 -560 0 1 {name=l102 lab=VSSA}
-T {replica of MNO, 12 nA, LVT for headroom at 1.62 V} 1230 -570 0 0 0.2 0.2 {}
+T {replica of MNO, 12 nA, LVT for headroom at 1.62 V, L=2 like MNO} 1230 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -400 0 0 {name=MPR L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1160 -370 0 1 {name=l103 lab=gp}
@@ -251,17 +251,17 @@ C {lab_pin.sym} 1140 530 0 1 {name=l124 lab=xr3}
 C {lab_pin.sym} 1140 590 0 1 {name=l125 lab=VSSA}
 C {lab_pin.sym} 1120 560 0 0 {name=l126 lab=VSSA}
 T {PTAT part of VMID, 0.1 V at 9 nA} 1230 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 -1200 0 0 {name=MNO L=1 W=7 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 -1200 0 0 {name=MNO L=2 W=13 nf=13 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 -1230 0 1 {name=l127 lab=VDDA}
 C {lab_pin.sym} 1540 -1200 0 0 {name=l128 lab=gn}
 C {lab_pin.sym} 1580 -1170 0 1 {name=l129 lab=VMID}
 C {lab_pin.sym} 1580 -1200 0 1 {name=l130 lab=VSSA}
-T {3.5x MNR, about 62 nA: pull-up, sized for the 15 us kick row at ss_cold} 1650 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -1040 0 0 {name=MPO L=0.35 W=13 nf=13 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {3.25x MNR, about 54 nA: pull-up, sized for the 15 us kick row at ss_cold. L=2 settles faster than 1, L=3 rings} 1650 -1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -1040 0 0 {name=MPO L=0.35 W=11 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 -1010 0 1 {name=l131 lab=VSSA}
 C {lab_pin.sym} 1540 -1040 0 0 {name=l132 lab=gp}
 C {lab_pin.sym} 1580 -1070 0 1 {name=l133 lab=VMID}
 C {lab_pin.sym} 1580 -1040 0 1 {name=l134 lab=VDDA}
-T {13x MPR: pull-down, well on VDDA so VMID drives it through its source, L=0.35 settles faster} 1650 -1050 0 0 0.2 0.2 {}
+T {11x MPR: pull-down, well on VDDA so VMID drives it through its source, L=0.35 settles faster} 1650 -1050 0 0 0.2 0.2 {}
