@@ -698,4 +698,6 @@ at 0.99 V. Every mirror in the cell keeps its unit geometry.
 
 Two output-stage lengths were tried on the bias bench and dropped: MPO and MPR at L=1 needed 15 %
 more quiescent current than at L=0.5 for the same kick settling, and MNO and MNR at L=0.5 4 % more
-than at L=1. At L=0.35, MPO needed 6 % less than at L=0.5.
+than at L=1. At L=0.35, MPO needed 6 % less than at L=0.5. MNO and MNR at L=2 needed about 10 %
+less than at L=1, but longer ones failed at ss_cold: at L=3 VMID took 27.6 us to recover from the
+downward kick, and at L=4 neither kick settled within the bench's 30 us window. The cell keeps L=2.

@@ -257,7 +257,7 @@ C {lab_pin.sym} 1580 -1230 0 1 {name=l127 lab=VDDA}
 C {lab_pin.sym} 1540 -1200 0 0 {name=l128 lab=gn}
 C {lab_pin.sym} 1580 -1170 0 1 {name=l129 lab=VMID}
 C {lab_pin.sym} 1580 -1200 0 1 {name=l130 lab=VSSA}
-T {3.25x MNR, about 54 nA: pull-up, sized for the 15 us kick row at ss_cold. L=2 settles faster than 1, L=3 rings} 1650 -1210 0 0 0.2 0.2 {}
+T {3.25x MNR, about 54 nA: pull-up, sized for the 15 us kick row at ss_cold. L=2 settles faster than 1, 3 and 4} 1650 -1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -1040 0 0 {name=MPO L=0.35 W=11 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 -1010 0 1 {name=l131 lab=VSSA}
