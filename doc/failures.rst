@@ -691,3 +691,26 @@ terminal carries, so it cannot be summed for the dynamic blocks. The split now p
 source in each leaf instance's supply line, in copies of the hand-written levels written beside the
 deck, and its rows add up to the supply's current within 0.1 nA. The 6.0 pF code at tt is the same
 with and without these sources (6798).
+
+Bias core at a quarter of its current settled too slowly
+--------------------------------------------------------
+
+To bring the bias block near its 80 nA budget, the beta multiplier first ran at 4.7 nA (each core
+resistor twice its half-current length), with IB1 and IB2 restored by m=4 copies of the old mirror
+units. IB1 and IB2 stayed within 1.6 % of their old values and the bias bench met every figure, but
+the start-up bench (commit c707da6) read 44.9, 53.4 and 35.1 us at tt, ss_cold and ff_hot. The
+start-up kick overshoots the core to about 1.9 uA, and at 4.7 nA the core then recovers with a
+time constant of about 8 us through the gate load on ``nb`` (now 48 um2 of MO1 alone), so the
+replica and VMID stayed more than 5 mV high until 63 us at ss_cold. A wider output stage (12 % more
+quiescent current) only moved that to 51.2 us. The core now runs at 6.2 nA, a third of its old
+current, where the start-up bench reads 34.4, 42.0 and 26.6 us.
+
+Shrinking MPT1 and MPT2 to W=1 L=4 to unload ``pb`` did not help either. At the same W/L as MPB
+they no longer copy its current in weak inversion, and the start-up bench at ss_cold settled VMID
+at 0.99 V. Every mirror in the cell keeps its unit geometry.
+
+Two output-stage lengths were tried on the bias bench and dropped: MPO and MPR at L=1 needed 15 %
+more quiescent current than at L=0.5 for the same kick settling, and MNO and MNR at L=0.5 4 % more
+than at L=1. At L=0.35, MPO needed 6 % less than at L=0.5. MNO and MNR at L=2 needed about 10 %
+less than at L=1, but longer ones failed at ss_cold: at L=3 VMID took 27.6 us to recover from the
+downward kick, and at L=4 neither kick settled within the bench's 30 us window. The cell keeps L=2.
