@@ -39,17 +39,31 @@ C {lab_pin.sym} 180 260 0 0 {name=l14 lab=PHASE}
 C {lab_pin.sym} 220 290 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 220 260 0 1 {name=l16 lab=VSSA}
 T {as M3} 260 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=M5 L=3.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 -220 0 0 {name=M7 L=3.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 720 -130 0 1 {name=l17 lab=VREF}
+C {lab_pin.sym} 720 -250 0 1 {name=l25 lab=VREF}
+C {lab_pin.sym} 680 -220 0 0 {name=l26 lab=VSSA}
+C {lab_pin.sym} 720 -190 0 1 {name=l27 lab=UP}
+C {lab_pin.sym} 720 -220 0 1 {name=l28 lab=VREF}
+T {Pull-up limiter, gate held at VSSA. About 200 kOhm, so a unit plate moves in 0.2 us. EXC and the baseline take several drivers in parallel, so every plate edge has about the same time constant. Its gate never moves, so it costs no supply charge} 760 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=M5 L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 -130 0 1 {name=l17 lab=UP}
 C {lab_pin.sym} 680 -100 0 0 {name=l18 lab=GATE}
 C {lab_pin.sym} 720 -70 0 1 {name=l19 lab=PLATE}
 C {lab_pin.sym} 720 -100 0 1 {name=l20 lab=VREF}
-T {n-well on VREF. About 200 kOhm, so a unit plate moves in 0.2 us. EXC and the baseline take several drivers in parallel, one per 0.45 pF, so every plate edge has the same time constant and the sense node sees only the net charge} 760 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 20 0 0 {name=M6 L=14 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {Pull-up switch beside the plate, so UP stays at VREF and the limiter's channel is never recharged. Short, so the gate charge from VDDA is small and the limiter sets the edge} 760 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 20 0 0 {name=M6 L=0.25 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 -10 0 1 {name=l21 lab=PLATE}
 C {lab_pin.sym} 680 20 0 0 {name=l22 lab=GATE}
-C {lab_pin.sym} 720 50 0 1 {name=l23 lab=VSSA}
+C {lab_pin.sym} 720 50 0 1 {name=l23 lab=DOWN}
 C {lab_pin.sym} 720 20 0 1 {name=l24 lab=VSSA}
-T {L=14 matches the PMOS edge, returns the plate to VSSA, on through power-down} 760 10 0 0 0.2 0.2 {}
+T {Pull-down switch beside the plate, as M5} 760 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 140 0 0 {name=M8 L=14 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 110 0 1 {name=l29 lab=DOWN}
+C {lab_pin.sym} 680 140 0 0 {name=l30 lab=VDDA}
+C {lab_pin.sym} 720 170 0 1 {name=l31 lab=VSSA}
+C {lab_pin.sym} 720 140 0 1 {name=l32 lab=VSSA}
+T {Pull-down limiter, L=14 matches the PMOS edge. Gate held at VDDA, the level the old output NMOS saw when on, so the edges keep their timing at every corner, and the plates rest at VSSA through power-down} 760 130 0 0 0.2 0.2 {}
