@@ -26,11 +26,11 @@ xd15 VREF VDDA VSSA SEL15 PHI2 B15 cdc_plate_driver
 
 * baseline plates in phase 2, excitation in phase 1
 * One driver per 0.45 pF of load, so every edge at the sense node has about the same time constant.
-* The baseline takes 7. EXC takes 18, for a 6 pF sensor with a 2 pF lead: its load runs from 5.7 pF
-* (4.5 pF, 1 pF lead) to 17.7 pF (7.5 pF, 10 pF lead), and EXC then falls a little ahead of the plates
-* with the lightest load and a little behind them with the heaviest.
+* The baseline takes 7. EXC takes 20, for a 6 pF sensor with a 3 pF lead: its load runs from 5.7 pF
+* (4.5 pF, 1 pF lead) to 17.7 pF (7.5 pF, 10 pF lead), and EXC then falls ahead of the plates with the
+* lightest load and behind them with the heaviest.
 xdoff VREF VDDA VSSA BASE_EN PHI2 BOFF cdc_plate_driver m=7
-xdexc VREF VDDA VSSA EXC_EN PHI1P EXC cdc_plate_driver m=18
+xdexc VREF VDDA VSSA EXC_EN PHI1P EXC cdc_plate_driver m=20
 
 * S1 returns the sense node to VSSA, S2 joins it to the first integrator
 xs1 VDDA VSSA SNS VSSA PHI1 cdc_tgate

@@ -63,7 +63,7 @@ T {Pull-down switch beside the plate, as M5} 760 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 140 0 0 {name=M8 L=14 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 110 0 1 {name=l29 lab=DOWN}
-C {lab_pin.sym} 680 140 0 0 {name=l30 lab=VDDA}
+C {lab_pin.sym} 680 140 0 0 {name=l30 lab=VREF}
 C {lab_pin.sym} 720 170 0 1 {name=l31 lab=VSSA}
 C {lab_pin.sym} 720 140 0 1 {name=l32 lab=VSSA}
-T {Pull-down limiter, L=14 matches the PMOS edge. Gate held at VDDA, the level the old output NMOS saw when on, so the edges keep their timing at every corner, and the plates rest at VSSA through power-down} 760 130 0 0 0.2 0.2 {}
+T {Pull-down limiter, L=14 matches the PMOS edge. Gate held at VREF, so both edges are driven from one level and keep their ratio at every supply. At 1.62 V a gate on VDDA made EXC fall late. On through power-down, so the plates rest at VSSA} 760 130 0 0 0.2 0.2 {}
