@@ -68,7 +68,7 @@ ctg2 tg_b2 0 0.1p
 .meas tran otas_na param='-2 * leaf_ota * 1e9'
 .meas tran comparators_na param='-3 * leaf_comp * 1e9'
 .meas tran phases_na param='-leaf_phases * 1e9'
-.meas tran drivers_na param='-41 * (leaf_driver + leaf_driver_ref) * 1e9'
+.meas tran drivers_na param='-43 * (leaf_driver + leaf_driver_ref) * 1e9'
 .meas tran switches_na param='-8 * leaf_tgate * 1e9'
 .meas tran reference_na param='-core_vref * 1e9'
 .end

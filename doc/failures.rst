@@ -678,3 +678,27 @@ packet run and kept the 6.0 pF model code. At ss_cold, though, OTA1's offset in 
 from 0.637 to 0.429 fF (seed 2). With three packets at tt the residues moved by only 0.01 to 0.02 fC,
 but at 0.2 us steps the charge a packet already wanders by 0.06 fC from packet to packet, and the
 model's ``inl`` moves by 0.035 fF for every 0.01 fC. The deck keeps its 0.2 us steps and five packets.
+
+Plate drivers' supply current fell short of the planned cut
+-----------------------------------------------------------
+
+The drivers' gate charge was estimated at about 75 nA of VDDA at tt, and a 60 nA cut was sought. Each
+driver's NAND charged the gates of its output pair (PMOS 0.42/3.5 and NMOS 0.42/14, about 7.4 um2)
+once a cycle. In a hand run of the 6.0 pF conversion deck cut to 700 us, with a 0 V source in
+series with each NAND's supply (tt, commit ``ff73c0c``), the NANDs of all 39 drivers drew 51.9 nA
+over 450 to 700 us, out of 866.1 nA from VDDA, so no change to the driver can cut more than about
+52 nA there. The output pair is now split into a short switch beside the plate and a long limiter
+with a fixed gate. The same run on the split driver (commit ``3c28f70``) drew 6.3 nA in the NANDs,
+820.3 nA from VDDA (45.8 nA less) and 485.8 nA from VREF (22.7 nA less). In power that is
+0.12 uW, the same as a 68 nA cut of VDDA alone.
+
+Eighteen excitation drivers missed with 10 pF leads at ss_cold
+--------------------------------------------------------------
+
+EXC first took 18 drivers in place of 16, with the pull-down limiter's gate on VDDA. With 10 pF
+on each lead (``leads_10p``, commit ``486a330``) the nonlinearity fell from 3.43 to 1.72 fF at tt,
+still over 1 fF, and reached 17.85 fF at ss_cold, where the 7.5 pF reading was 36.4 fF high. At
+1.62 V the pull-down's gate had 0.18 V less drive than the pull-up's, which is driven from VREF,
+so EXC fell late against the plates at exactly the corner where OTA1 is slowest. The limiter's
+gate is now held at VREF, so both edges are driven from 1.8 V at every corner, and EXC takes 20
+drivers.
