@@ -18,13 +18,20 @@ with the sensor removes it. A larger SNS lead also lowers OTA1's feedback factor
 slows its settling.
 
 The EXC lead is charged from VREF by the excitation driver in every packet, which costs
-``C_EXC x VREF x 20 kHz`` from the reference (10 pF against 1 pF took 0.32 uA and 0.58 uW more at
-tt). It also slows EXC's
-falling edge at the start of phase 2. The excitation driver is sized so that this edge matches the
-rise of the bank's plates for a 6 pF sensor with a 1 pF lead. With more capacitance on EXC the
-plates' charge reaches the sense node first, the node rises by a few tenths of a volt, and OTA1
-does not always return it within the phase. The error then depends on the sensor and on the packet
-sequence, so it costs linearity as well as gain.
+``C_EXC x VREF x 20 kHz`` from the reference. With 10 pF on each lead against 1 pF, VREF gave
+321 nA more at each of the three sensors (693.6, 801.0 and 909.6 nA against 372.4, 479.3 and
+587.4 nA over the conversion), and the power rose from 2.54 to 3.12 uW (``leads_10p`` and
+``convert`` at tt, commit ``7fbaa71``).
+
+The lead also slows EXC's falling edge at the start of phase 2, which must keep pace with the rise
+of the bank's plates. If the plates' charge reaches the sense node first, the node rises by a few
+tenths of a volt and OTA1 does not always return it within the phase. The error then depends on the
+sensor and on the packet sequence, so it costs linearity as well as gain. EXC therefore takes 20
+unit drivers, which match the plates' edge for a 6 pF sensor with a 3 pF lead. With the lightest
+load (4.5 pF, 1 pF lead) EXC falls ahead of the plates and the sense node dips, and with the
+heaviest (7.5 pF, 10 pF lead) it falls behind them and the node rises. Both limiters of every driver take their gate drive
+from VREF, so the two edges keep their ratio at every supply. Leads heavier than 10 pF have not
+been simulated.
 
 Running the cases
 -----------------
@@ -79,7 +86,16 @@ Worst                                                    -9.46                6.
 
 .. table of make leads, end
 
-The case with 10 pF on both leads was run on its own the same day (``signoff sim corners/leads.toml
-leads_10p --corner tt --samples 0``, commit ``c041c04`` with the lead parameters added). It gave
-codes 3297, 6792 and 10307, -9.04 fF at 6.0 pF, a nonlinearity of 4.29 fF, which misses the row,
-v1 and v2 swings of 0.325 and 0.096 V and 3.25 uW. ``doc/failures.rst`` gives the cause.
+The table above predates the present excitation driver. The case with 10 pF on both leads first
+missed the nonlinearity row with 3.43 to 4.29 fF (``doc/failures.rst``). With 20 excitation drivers
+it gave these figures (``signoff sim corners/leads.toml leads_10p``, commit ``7fbaa71``), which the
+rows ``leads_nonlinearity`` and ``leads_reading`` of the ``leads`` bench in ``signoff/cdc.toml``
+now hold at every corner. The cases with 10 pF on one lead alone have not been run again.
+
+======= ======================== ==================== ================= ============ ============ ==========
+Corner  Codes 4.5 / 6.0 / 7.5 pF Error at 6.0 pF (fF) Nonlinearity (fF) v1 swing (V) v2 swing (V) Power (uW)
+======= ======================== ==================== ================= ============ ============ ==========
+tt      3297 / 6791 / 10289      -9.46                0.858             0.257        0.094        3.12
+ss_cold 2142 / 5252 / 8365       -8.57                0.724             0.245        0.086        2.71
+ff_hot  4669 / 8623 / 12579      -12.02               0.379             0.340        0.140        3.95
+======= ======================== ==================== ================= ============ ============ ==========
