@@ -738,3 +738,26 @@ still over 1 fF, and reached 17.85 fF at ss_cold, where the 7.5 pF reading was 3
 so EXC fell late against the plates at exactly the corner where OTA1 is slowest. The limiter's
 gate is now held at VREF, so both edges are driven from 1.8 V at every corner, and EXC takes 20
 drivers.
+
+OTAs at half current left the first integrator unsettled
+--------------------------------------------------------
+
+The OTA's tail was cut from 7 to 3 units and its output source from 20 to 10, which took both
+amplifiers from 541 to 280 nA at tt. With Cc raised to 0.66 pF and Rz to 6 x 800 um (commit 5253bf1),
+every margin stayed above 66 deg at tt, ss_cold and ff_hot (stability bench), but OTA1's loop crossed
+over at 32 kHz at tt and its virtual ground was still moving at the end of phase 2. The packet runs
+of the model bench then fitted an in-loop offset of -0.87 mV against -0.33 to -0.39 mV read at the
+virtual ground, the model stood 1.29 fF from the transistor conversion, and the convert bench read a
+nonlinearity of 2.79 fF (both at tt).
+
+OTA2's margin, held down by its mirror pole at 7 nA a side, kept Cc from coming down. The mirror
+stack was halved in length (4 x L=10), Cs2 and Cint2 were halved to 1 and 3 pF, and Cc was cut to
+0.46 pF with Rz at 6 x 700 um (commit 23b3a96). OTA1's crossover rose to 40 kHz at tt, and the margins
+read 63.5 deg or more at tt and ss_cold and 61.0 deg at ff_hot. The convert bench then met the
+error, nonlinearity and swing rows at ff_hot, but read a nonlinearity of 1.72 fF at tt and 2.89 fF at ss_cold, and v2 swung 0.41 V at
+4.5 pF at tt. At ss_cold the model missed agreement by 30.4 fF, because the 11-unit packet run left
+the virtual ground at +1.49 mV. There the plate edges pull the virtual ground to -28 mV, OTA1's
+140 nA source slews the output at about 14 mV/us for 7 us, and the overshoot that follows has not
+decayed by the end of phase 2. In packet runs by hand at ss_cold, sources of 12
+and 14 units still left +1.45 and +1.72 mV there, so the cut needs a faster recovery per
+nanoampere, such as a class-AB output, rather than resizing.
