@@ -761,3 +761,17 @@ the virtual ground at +1.49 mV. There the plate edges pull the virtual ground to
 decayed by the end of phase 2. In packet runs by hand at ss_cold, sources of 12
 and 14 units still left +1.45 and +1.72 mV there, so the cut needs a faster recovery per
 nanoampere, such as a class-AB output, rather than resizing.
+
+Amplifiers scaled to two thirds moved the transistor reading at ss_cold
+-----------------------------------------------------------------------
+
+With the bias and plate drivers of this release, the amplifier's reference diode was widened from 2
+to 3 units, which scales every current of both amplifiers to two thirds (OTA1 from 405 to about
+270 nA, OTA2 from 136 to about 90 nA at tt) and keeps their mirror ratios. The margins stayed at
+66.9 deg and more for the first integrator and fell to 58.9 deg for the second (stability bench at
+tt, ss_cold and ff_hot). At ss_cold, though, the model bench's transistor conversion read 5267 at
+6.0 pF against the model's 5259, so ``model_agreement`` read 3.86 fF against its 1 fF limit: the
+transistor reading moved by about +5 fF, while the model, fitted from packet runs, moved by 1.4 fF.
+As in the half-current attempts above, the first integrator does not settle after the phase 2
+plate edges at the lower current. The amplifiers keep their currents, and the 2 uW stretch row
+stays missed until OTA1 recovers faster per nanoampere (a class-AB output stage, for example).
