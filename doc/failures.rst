@@ -775,3 +775,18 @@ transistor reading moved by about +5 fF, while the model, fitted from packet run
 As in the half-current attempts above, the first integrator does not settle after the phase 2
 plate edges at the lower current. The amplifiers keep their currents, and the 2 uW stretch row
 stays missed until OTA1 recovers faster per nanoampere (a class-AB output stage, for example).
+
+Ten-picofarad leads at ff_hot took a wrong coarse band
+------------------------------------------------------
+
+With the bias, VMID buffer and plate drivers of this release together, the ``leads`` bench at
+ff_hot converted 6.0 pF with 10 pF on each lead into coarse band 12 against 8, so the reading was
+999 fF off and the nonlinearity 1011 fF (clean-clone CI run of commit ad72191). The 4.5 and 7.5 pF
+conversions and the other corners were right. The first coarse packet takes v1 to 0.35 V below
+VMID there, and the next packet moved v1 down by 0.2 V where the runs that landed in band 8 moved
+it up by 0.2 V, with the same comparator decisions before it. The same 6.0 pF deck, run to 470 us,
+landed in band 8 without the supply split's zero-volt sources, and in band 8 with the bias of commit
+ff73c0c, but in band 12 again with the VMID buffer's output stage 1.5 times wider. The coarse step
+with heavy leads at ff_hot therefore sits at a cliff that a small change of the solution tips over,
+rather than on a slow VMID. Both ``leads`` rows stay pending until the coarse packet's swing is
+understood and mended.
