@@ -56,7 +56,9 @@ Corner               Process VDDA    Temp   Res and cap
 Results
 -------
 
-The figures below come from one run of ``make crossed`` started on 2026-12-20 at 22:35 UTC at
+The set has not been run since the bias, the VMID buffer and the plate drivers were changed for
+power (the supply split in ``doc/datasheet.rst``), so the figures below describe the earlier
+circuit. The figures below come from one run of ``make crossed`` started on 2026-12-20 at 22:35 UTC at
 commit ``8376190``, on this release's 8-core 2.0 GHz machine, on the schematic (every block as
 transistors with estimated wire loads, the capacitor bank extracted from its layout, no mismatch).
 A star marks a figure that misses its row. The power-down row is held by the specification at

@@ -62,15 +62,15 @@ the package allows. Both leads enter the reading:
   ``C_SNS x Vos / VREF``, about -0.33 fF per pF of lead at tt. This is an offset that does not
   depend on the sensor, and the calibration with the sensor removes it.
 * The EXC lead is charged from VREF in every packet, which costs ``C_EXC x VREF x 20 kHz`` from
-  the reference (0.58 uW more for 10 pF than for 1 pF at tt). It also slows EXC's falling edge at
-  the start of phase 2. The excitation driver matches that edge to the bank's plates for a lead of
-  a few picofarads. With 10 pF on EXC the plates' charge reaches the sense node first, the node
-  is not back at its virtual ground by the end of every phase 2, and the error depends on the
-  packet, so it costs linearity.
+  the reference (about 0.58 uW more for 10 pF than for 1 pF at tt). It also slows EXC's falling
+  edge at the start of phase 2, which must keep pace with the rise of the bank's plates, or the
+  sense node leaves its virtual ground and the error comes to depend on the packet. The excitation
+  driver has 20 units, which match the plates for a 6 pF sensor with a 3 pF lead, and both edges
+  take their drive from VREF at every supply.
 
-At tt (``make leads``, ``doc/leads.rst``) the nonlinearity stays within 1 fF and the 6.0 pF
-reading within 60 fF with up to 10 pF on SNS (with 1 pF on EXC) and up to 5 pF on EXC (with 5 pF
-on SNS). With 10 pF on EXC the nonlinearity reads 6.2 fF, so keep the EXC lead at 5 pF or less.
+The rows ``leads_nonlinearity`` and ``leads_reading`` hold 10 pF from each lead to ground at every
+corner (the ``leads`` bench, electrical characteristics below). Leads heavier than 10 pF, and 10 pF on one lead with
+1 pF on the other, have not been simulated with this excitation driver (``doc/leads.rst``).
 
 Reading a code
 ~~~~~~~~~~~~~~
@@ -126,31 +126,35 @@ Electrical characteristics
      -
      - design
    * - Reading error at 6.0 pF, untrimmed
-     - -6.5 / -6.6 / -7.8 fF; -43.7 to +12.2 fF over five mismatch seeds
+     - -6.5 / -6.2 / -7.8 fF; -14.8 to +20.3 fF over five mismatch seeds
      - within 30 fF at tt, 60 fF at every corner
      - schematic, ``convert``
    * - Nonlinearity: 6.0 pF code against the 4.5 to 7.5 pF line
-     - 0.00 / 0.24 / 0.00 fF; at most 0.21 fF over five seeds
+     - 0.00 / 0.24 / 0.00 fF; at most 0.43 fF over five seeds
      - at most 1 fF
      - schematic, ``convert``
    * - INL over 4 to 8 pF, against the 4.0 to 8.0 pF line
-     - 0.44 / 0.43 / 0.29 fF; 0.28 to 0.64 fF over five seeds at each corner
+     - 0.51 / 0.45 / 0.36 fF; 0.30 to 0.59 fF over five seeds at each corner
      - at most 1 fF
      - model, ``model``
    * - Input-referred noise at 6 pF (estimate)
-     - 0.19 / 0.21 / 0.15 fF rms
+     - 0.20 / 0.19 / 0.19 fF rms
      - at most 0.5 fF (stretch 0.3 fF)
      - model, ``model``
    * - Model against transistors, 6.0 pF
-     - 0.00 / 0.96 / 0.00 fF
+     - 0.43 / 0.00 / 0.00 fF
      - at most 1 fF
      - model and schematic, ``model``
+   * - With 10 pF from each lead to ground: nonlinearity, and reading at 6.0 pF
+     - 0.86 / 0.24 / 1011 fF and -9.5 / -8.1 / +999 fF (a wrong coarse band at ff_hot)
+     - at most 1 fF and within 60 fF (not met at ff_hot)
+     - schematic, ``leads``
    * - Reading at 7.69 pF, untrimmed
      - -7.1 / -7.0 / -8.7 fF
      - within 60 fF
      - schematic, ``wakeup``
    * - Active power, VDDA and VREF, converting
-     - 2.67 / 2.24 / 3.54 uW
+     - 2.30 / 1.95 / 2.91 uW (the largest of 4.5, 6.0 and 7.5 pF; 2.10 uW at 6.0 pF and tt)
      - at most 4 uW at tt (stretch 2 uW, not met)
      - schematic, ``convert``
    * - Logic power on DVDD, converting (zero-delay activity, a lower bound)
@@ -158,7 +162,7 @@ Electrical characteristics
      - 0.3 uW budget
      - routed netlist, ``flow``
    * - Power-down current, VDDA and VREF, CLK running
-     - 6.5 nA at ff_hot
+     - 7.0 nA at ff_hot
      - at most 20 nA at ff_hot
      - schematic, ``pd_current``
    * - Wake-up: conversion armed on the CLK edge 100 us after PD falls, against a settled one
@@ -166,15 +170,15 @@ Electrical characteristics
      - at most 2 fF
      - schematic, ``wakeup``
    * - Start-up from every node at ground: VMID within 5 mV, both amplifiers' tail currents within 2 %
-     - 22.5 / 27.3 / 18.5 us
+     - 36.4 / 45.5 / 27.7 us
      - at most 50 us
      - schematic, ``startup``
    * - Phase margin, first and second integrator
-     - 64.0 / 67.4 / 63.1 deg and 67.0 / 66.4 / 66.2 deg
+     - 64.0 / 66.9 / 63.0 deg and 67.0 / 66.6 / 66.4 deg
      - at least 55 deg
      - schematic, ``stability``
    * - Integrator swing about VMID in the fine step, v1 and v2
-     - 0.26 / 0.25 / 0.23 V and 0.09 / 0.09 / 0.09 V
+     - 0.31 / 0.33 / 0.24 V and 0.09 / 0.10 / 0.08 V
      - at most 0.35 V
      - schematic, ``convert``
    * - Middle comparator offset on 2 v1 + 3 v2
@@ -197,13 +201,104 @@ model adds each amplifier's noise from ``.noise`` and the kT/C noise of each sam
 Where the power goes
 --------------------
 
-The table splits the current of one conversion at tt and 6.0 pF, 1 pF on each lead, by supply and by
-block. Each block's figure is the mean conduction current of its transistors whose drain or source
-sits on the supply, over the conversion (250 to 4250 us of the ``convert`` bench's 6.0 pF deck).
-Current that charges a capacitor from a supply averages to zero over a cycle, so the rows add up to
-the supply's mean current, and the rest rows give what is left: gate and junction leakage.
+The table splits the current of one conversion at tt and 6.0 pF, with 1 pF on each lead, by supply
+and by block. In that conversion every leaf cell draws each supply through its own zero-volt
+source, and each row is the mean current of its block's sources over the conversion (250 to
+4250 us). The rest rows give what the supply feeds outside the leaf cells, which is nothing in this
+core. The reference's three rows are the charge of the sensor with its EXC lead, of the baseline
+and of the feedback units, and they stand close to ``(2 Cx + 1.3 pF) VREF f``, so the supply
+current of the amplifiers is where power can still be saved. At 7.5 pF the reference gives more
+charge, which is why the power row, taken at the largest of the three sensors, reads higher than
+this table's total.
 
 .. table of the supply split, start
+
+Written by ``scripts/power_table.py`` from the convert bench's 6.0 pF conversion at tt in the clean-clone CI run of commit ad72191 (schematic, capacitor bank extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 14 14 12
+
+   * - Supply
+     - Block
+     - Current (nA)
+     - Power (uW)
+     - Share
+   * - VREF
+     - Excitation driver: the sensor and its EXC lead
+     - 254.9
+     - 0.459
+     - 22%
+   * - VREF
+     - Baseline plates
+     - 115.5
+     - 0.208
+     - 10%
+   * - VREF
+     - Unit plates of the feedback
+     - 109.1
+     - 0.196
+     - 9%
+   * - VREF
+     - Rest of VREF, outside the leaf cells
+     - 0.0
+     - 0.000
+     - 0%
+   * - VDDA
+     - First integrator's amplifier
+     - 404.6
+     - 0.728
+     - 35%
+   * - VDDA
+     - Second integrator's amplifier
+     - 136.1
+     - 0.245
+     - 12%
+   * - VDDA
+     - Bias and VMID buffer
+     - 78.6
+     - 0.142
+     - 7%
+   * - VDDA
+     - Three comparators
+     - 33.0
+     - 0.059
+     - 3%
+   * - VDDA
+     - Strobe driver and threshold plates
+     - 7.6
+     - 0.014
+     - 1%
+   * - VDDA
+     - Phase generator
+     - 19.2
+     - 0.035
+     - 2%
+   * - VDDA
+     - Plate drivers' gates
+     - 7.5
+     - 0.013
+     - 1%
+   * - VDDA
+     - Switches' gate inverters
+     - 2.3
+     - 0.004
+     - 0%
+   * - VDDA
+     - Rest of VDDA, outside the leaf cells
+     - -0.0
+     - -0.000
+     - -0%
+   * - VREF
+     - Total
+     - 479.5
+     - 0.863
+     - 41%
+   * - VDDA
+     - Total
+     - 688.9
+     - 1.240
+     - 59%
 
 .. table of the supply split, end
 
@@ -232,13 +327,14 @@ Limits of this release
 The reading is untrimmed, and its gain and offset error (the table above) must be calibrated with
 the sensor. Note also the following limits of this release:
 
-* The active power meets 4 uW but not the 2 uW stretch row.
-* At the crossed corners (``doc/crossed_corners.rst``) every block meets its rows, and conversions
-  at four of them meet the reading and nonlinearity rows. At fast process, 1.62 V and 70 C the
-  first integrator swings 0.46 V about VMID for a few hundred nanoseconds, against the 0.35 V that
-  the design holds it to, because EXC falls later than the plates rise there.
-* Keep the EXC lead at 5 pF or less. With 10 pF on EXC the nonlinearity is 6.2 fF at tt
-  (``doc/leads.rst``).
+* The active power meets 4 uW but not the 2 uW stretch row. The two amplifiers draw 540 nA of the
+  689 nA that VDDA gives (table above), and three attempts to cut them left the first integrator
+  unsettled after the phase 2 plate edges (``doc/failures.rst``).
+* The crossed corners (``doc/crossed_corners.rst``) were last run before the bias, the VMID buffer
+  and the plate drivers of this release. In that run every block met its rows, and conversions at
+  four of them met the reading and nonlinearity rows, but at fast process, 1.62 V and 70 C the
+  first integrator swung 0.46 V about VMID for a few hundred nanoseconds, against the 0.35 V that
+  the design holds it to.
 * Every block except the capacitor bank is simulated from its schematic with estimated wire loads.
   No other layout is drawn yet.
 * A conversion takes about four times the simulation time that the plan allows, and the whole

@@ -85,8 +85,9 @@ with the capacitor bank extracted from its layout.
      - An integrator reset dumps up to 7 pC on a weak VMID node, and the next coarse decision
        reads the error (7.69 pF lands 0.7 Cu off).
      - serious
-     - VMID is buffered by class-AB source followers (about 175 nA). After a 7 pC kick of either
-       sign it settles within 5 mV in 7.9 us at tt and 9.9 us at ss_cold, inside the 25 us reset
+     - VMID is buffered by class-AB source followers (about 55 nA since the power cut of the
+       fourth release, 175 nA before). After a 7 pC kick of either sign it settles within 5 mV in
+       12.0 us at tt and 14.4 us at ss_cold (CI run of commit ad72191), inside the 25 us reset
        window.
      - ``bias.kick_settle_us``; ``wakeup.error_7p69_ff`` against the project's row
    * - R2-2
@@ -367,13 +368,14 @@ ports and the repairs of R4-1, R4-3 and R4-4 have been reviewed since, as above.
   transient solver follows every decision.
 * The logic has a seventh output, EXC_EN, armed on the rising clock edge, so EXC is still in idle.
 * RST1 and RST2 move on the rising clock edge, while PHI1 is low (R4-3).
-* Every bottom-plate edge has the same time constant (one weak driver per 0.45 pF of plate), so the
-  sense node sees little more than the net packet, rather than EXC leading or lagging the plates.
+* Every bottom-plate edge has the same time constant (one weak driver per 0.45 pF of plate, and
+  20 for EXC, sized for a 6 pF sensor with a 3 pF lead), so the sense node sees little more than the
+  net packet, rather than EXC leading or lagging the plates.
 * Each integrator brings out its amplifier output and its series switch's input as two ports,
   which the core joins, so the stability bench can break the loop inside the cell.
 * Each current mirror unit of the amplifier is one instance with a multiplier, so a mirror draws
   one mismatch value rather than one for each unit.
-* The bias block draws about 210 nA at tt against the 80 nA budgeted, because of the VMID buffer
-  that R2-1 needs, and the first amplifier about 435 nA against 300 nA, because its output must
-  source a 1.4 pC packet within phase 2 at ss_cold. Active power is 2.65 uW at tt against the
-  4 uW row, and the 2 uW stretch row is missed.
+* The bias block draws 79 nA at tt against the 80 nA budgeted, and the first amplifier 405 nA
+  against 300 nA, because its output must recover from the phase 2 plate edges within the phase at
+  ss_cold. Active power is 2.30 uW at tt against the 4 uW row (the supply split in
+  ``doc/datasheet.rst``, CI run of commit ad72191), and the 2 uW stretch row is missed.

@@ -90,7 +90,7 @@ The table above predates the present excitation driver. The case with 10 pF on b
 missed the nonlinearity row with 3.43 to 4.29 fF (``doc/failures.rst``). With 20 excitation drivers
 it gave these figures (``signoff sim corners/leads.toml leads_10p``, commit ``7fbaa71``), which the
 rows ``leads_nonlinearity`` and ``leads_reading`` of the ``leads`` bench in ``signoff/cdc.toml``
-now hold at every corner. The cases with 10 pF on one lead alone have not been run again.
+were meant to hold at every corner. The cases with 10 pF on one lead alone have not been run again.
 
 ======= ======================== ==================== ================= ============ ============ ==========
 Corner  Codes 4.5 / 6.0 / 7.5 pF Error at 6.0 pF (fF) Nonlinearity (fF) v1 swing (V) v2 swing (V) Power (uW)
@@ -99,3 +99,8 @@ tt      3297 / 6791 / 10289      -9.46                0.858             0.257   
 ss_cold 2142 / 5252 / 8365       -8.57                0.724             0.245        0.086        2.71
 ff_hot  4669 / 8623 / 12579      -12.02               0.379             0.340        0.140        3.95
 ======= ======================== ==================== ================= ============ ============ ==========
+
+In the clean-clone CI run of commit ad72191, with the bias and VMID buffer of the power cut as well,
+the ``leads`` bench read a nonlinearity of 0.86 and 0.24 fF and a 6.0 pF error of -9.5 and -8.1 fF
+at tt and ss_cold, but at ff_hot its 6.0 pF conversion took coarse band 12 against 8, which put the
+reading 999 fF off. Both rows are pending, and ``doc/failures.rst`` gives what was found.

@@ -16,7 +16,7 @@ ROWS = [
     ("VREF", "vref_excitation", "Excitation driver: the sensor and its EXC lead"),
     ("VREF", "vref_baseline", "Baseline plates"),
     ("VREF", "vref_units", "Unit plates of the feedback"),
-    ("VREF", "vref_rest", "Rest of VREF (not assigned to a transistor)"),
+    ("VREF", "vref_rest", "Rest of VREF, outside the leaf cells"),
     ("VDDA", "vdda_ota1", "First integrator's amplifier"),
     ("VDDA", "vdda_ota2", "Second integrator's amplifier"),
     ("VDDA", "vdda_bias", "Bias and VMID buffer"),
@@ -25,7 +25,7 @@ ROWS = [
     ("VDDA", "vdda_phases", "Phase generator"),
     ("VDDA", "vdda_drivers", "Plate drivers' gates"),
     ("VDDA", "vdda_switches", "Switches' gate inverters"),
-    ("VDDA", "vdda_rest", "Rest of VDDA (not assigned to a transistor)"),
+    ("VDDA", "vdda_rest", "Rest of VDDA, outside the leaf cells"),
 ]
 
 

@@ -37,24 +37,27 @@ The rows below come from `signoff run signoff/cdc.toml` in `bash .ci/run` on a c
 three locked corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C) and the five fixed
 seeds at tt, with every block as a schematic and the capacitor bank extracted from its layout
 (*schematic* below). Model figures come from the behavioural model with its parameters taken from
-block runs at the same corner and seed. Rows held at tt alone are judged there only. The run ends
-SIGNOFF PASS, and `signoff run signoff/cdc_capbank.toml` ends SIGNOFF PASS.
+block runs at the same corner and seed. Rows held at tt alone are judged there only. The run is
+the clean-clone CI run of commit ad72191. It ended SIGNOFF FAIL on the two rows of the `leads` bench
+at ff_hot, which `signoff/pending` now lists with their cause, so `.ci/run` at the present commit
+should end SIGNOFF OPEN; that has not been run yet. `signoff run signoff/cdc_capbank.toml` ended
+SIGNOFF PASS.
 
 | Row | Bench | Limit | Result | Source | Status |
 |---|---|---|---|---|---|
 | Reading at 6.0 pF, typical (function_typ) | convert | within 30 fF | -6.5 fF at tt | schematic | met |
-| Reading at 6.0 pF, every corner (function) | convert | within 60 fF | -6.5 to -7.8 fF | schematic | met |
+| Reading at 6.0 pF, every corner (function) | convert | within 60 fF | -6.2 to -7.8 fF | schematic | met |
 | Nonlinearity, 6.0 pF against the 4.5 and 7.5 pF line | convert | at most 1 fF | 0.00 fF tt, 0.24 fF ss_cold, 0.00 fF ff_hot | schematic | met |
-| Nonlinearity with mismatch, 5 fixed seeds | convert | at most 1 fF | 0.21 fF worst | schematic | met |
-| Active power at tt | convert | at most 4 uW (stretch 2 uW) | 2.67 uW | schematic | met (stretch not met) |
+| Nonlinearity with mismatch, 5 fixed seeds | convert | at most 1 fF | 0.43 fF worst | schematic | met |
+| Active power at tt | convert | at most 4 uW (stretch 2 uW) | 2.30 uW (at 7.5 pF; 2.10 uW at 6.0 pF) | schematic | met (stretch not met) |
 | Wake-up, conversion armed on the clock edge 100 us after enable | wakeup | at most 2 fF | 0 fF at every corner | schematic | met |
-| Power-down current at ff_hot | pd_current | at most 20 nA | 6.5 nA | schematic | met |
-| Phase margin, first integrator | stability | at least 55 deg | 63.1 deg worst (ff_hot) | schematic | met |
-| Phase margin, second integrator | stability | at least 55 deg | 66.2 deg worst (ff_hot) | schematic | met |
-| Bias start-up from zero, VMID and both amplifiers' tails | startup | at most 50 us | 27.3 us worst (ss_cold), 22.5 us tt | schematic | met |
-| Noise at 6 pF, estimate from .noise and kT/C | model | at most 0.5 fF (stretch 0.3 fF) | 0.21 fF worst (ss_cold) | model | met (stretch met) |
-| INL over 4 to 8 pF, 5 seeds at each corner | model | at most 1 fF | 0.64 fF worst (ss_cold) | model | met |
-| Model against transistors at 6.0 pF | model | at most 1 fF | 0.96 fF worst (ss_cold), 0.00 fF tt and ff_hot | model and schematic | met |
+| Power-down current at ff_hot | pd_current | at most 20 nA | 7.0 nA | schematic | met |
+| Phase margin, first integrator | stability | at least 55 deg | 63.0 deg worst (ff_hot) | schematic | met |
+| Phase margin, second integrator | stability | at least 55 deg | 66.4 deg worst (ff_hot) | schematic | met |
+| Bias start-up from zero, VMID and both amplifiers' tails | startup | at most 50 us | 45.5 us worst (ss_cold), 36.4 us tt | schematic | met |
+| Noise at 6 pF, estimate from .noise and kT/C | model | at most 0.5 fF (stretch 0.3 fF) | 0.20 fF worst (tt) | model | met (stretch met) |
+| INL over 4 to 8 pF, 5 seeds at each corner | model | at most 1 fF | 0.59 fF worst (ss_cold) | model | met |
+| Model against transistors at 6.0 pF | model | at most 1 fF | 0.43 fF worst (tt), 0.00 fF ss_cold and ff_hot | model and schematic | met |
 | Logic bench, failed checks | logic | 0 | 0 | Icarus around the model | met |
 | Reset test, unknown outputs | logic | 0 | 0 | Icarus | met |
 | Setup slack, slow and fast, 5 % derate | flow | at least 0 | 25.9 ns | routed netlist | met |
@@ -66,10 +69,12 @@ The project's own rows, from the same runs:
 | Row | Bench | Limit | Result | Status |
 |---|---|---|---|---|
 | Slew, capacitance and fanout of the routed logic | flow | 0 | 0 | met |
-| First integrator swing about VMID | convert | at most 0.35 V | 0.26 V worst (tt) | met |
-| Second integrator swing about VMID | convert | at most 0.35 V | 0.09 V worst (tt) | met |
+| First integrator swing about VMID | convert | at most 0.35 V | 0.33 V worst (ss_cold) | met |
+| Second integrator swing about VMID | convert | at most 0.35 V | 0.10 V worst (ss_cold) | met |
+| Nonlinearity with 10 pF from each lead to ground | leads | at most 1 fF | 0.86 fF tt, 0.24 fF ss_cold, 1011 fF ff_hot | missed at ff_hot, pending |
+| Reading at 6.0 pF with 10 pF from each lead | leads | within 60 fF | -9.5 fF tt, -8.1 fF ss_cold, 999 fF ff_hot | missed at ff_hot, pending |
 | Reading at 7.69 pF, after large resets | wakeup | within 60 fF | -8.7 fF worst (ff_hot) | met |
-| First amplifier's bias current after start-up | startup | 15 to 50 nA | 22.6 to 36.4 nA | met |
+| First amplifier's bias current after start-up | startup | 15 to 50 nA | 22.5 to 36.5 nA | met |
 | Upper and lower threshold about the middle one | quantizer | 1 to 2 unit steps | 1.38 to 1.60 | met |
 | The same with mismatch, 5 fixed seeds | quantizer | 0.5 to 2.5 unit steps | 0.89 to 1.92 | met |
 | Middle comparator offset on 2 v1 + 3 v2 | quantizer | within 20 mV | -1.3 mV tt, +0.6 mV ss_cold, -4.9 mV ff_hot | met |
@@ -78,7 +83,7 @@ The project's own rows, from the same runs:
 | Threshold plates after S2 opens, settled before the strobe | phases | at least 2 ns and 1 ns | 8.2 ns and 2.5 ns worst (ff_hot) | met |
 | Non-overlap and plate timing | phases | at least 5 ns | 19.7 ns worst (ff_hot) | met |
 | Reset window open outside the phase 1 meant to reset | phases | 0 ns | 0 ns at every corner | met |
-| VMID settling after a 7 pC reset kick | bias | at most 15 us | 9.9 us worst (ss_cold) | met |
+| VMID settling after a 7 pC reset kick | bias | at most 15 us | 14.4 us worst (ss_cold) | met |
 | Comparator leakage, strobe low | comparator | at most 2 nA | 0.21 nA worst (ff_hot) | met |
 
 At tt the conversions read codes 3304, 6798 and 10292 for 4.5, 6.0 and 7.5 pF, with coarse bands
@@ -108,10 +113,11 @@ at the unit of each locked corner, over 4 to 8 pF in steps of 1/300 pF, rounding
 
 ## Simulation time
 
-One conversion (4.3 ms of simulated time) takes 7.4 to 8.0 CPU-minutes at tt, 7.4 to 8.0 at
-ss_cold and 7.4 to 7.6 at ff_hot, on one ngspice thread in the CI run below (an 8-core 2.0 GHz
-machine with every core busy, the `cpu_min_*` figures of the convert runs). The plan asks for
-2 minutes, and the speed issue for 0.4 of the third release's conversion.
+One conversion (4.3 ms of simulated time) takes 7.8 to 9.2 CPU-minutes on one ngspice thread in
+the CI run of commit ad72191 (an 8-core 2.0 GHz machine with every core busy, the `cpu_min_*`
+figures of the convert and leads runs at 4.5 and 7.5 pF). The 6.0 pF conversion, which also splits
+the supply current by block through 62 zero-volt sources, took 9.0 to 13.9 CPU-minutes. The plan
+asks for 2 minutes, and the speed issue for 0.4 of the third release's conversion.
 
 The decks use KLU, device bypass, steps of up to 5 us and the truncation tolerance of 1 that
 ngspice sets once the logic's bridges are in the circuit. ngspice's own tolerance of 7, with every
@@ -127,21 +133,21 @@ table of codes under each setting and the runs behind it.
 
 Each run of a command bench converts one input at a time, so CI never runs more ngspice processes
 than `signoff` hands out cores. `signoff` starts the runs in the order of the rows, so the convert
-runs, which the locked rows name first, start at once. In CI a `convert` run, with three
-conversions, took 23 to 24 minutes, a `wakeup` run, with two conversions and a power-down, 13 to
-13.5 minutes, a plain run of the model bench, with one conversion, 8.6 to 8.9 minutes, and the flow
-5 minutes. Their time-outs of 180, 150, 60 and 60 minutes keep each run within half of its time-out
+runs, which the locked rows name first, start at once. In the CI run of commit 5873019 a `convert` run took 23 to 24 minutes, a `wakeup` run, with two
+conversions and a power-down, 13 to 13.5 minutes, a plain run of the model bench 8.6 to 8.9 minutes,
+and the flow 5 minutes. Their time-outs of 180, 150, 60 and 60 minutes keep each run within half of its time-out
 on a machine 2.5 times slower. The planted faults share the cores among them, so
 `cint2_at_cs2_size` reruns the model bench's 15 seeded runs two at a time.
 
-`bash .ci/run` on a clean clone, with an empty HOME and `../shared` beside it, took 55 min 34 s on
-8 cores with no other simulation on the machine, and 323 CPU-minutes in all (19197 s of user and
-174 s of system time of every process of the run, from `/usr/bin/time -v`, commit 5873019). Of
-that, the rows of `signoff run signoff/cdc.toml` took 2361 s, its three planted faults 894 s, the
-tests 54 s, and the build and the drawn bank's own run about 25 s. The 33 conversions of the convert, wakeup and
-model benches make up most of it. The time is over the 30 minutes and 180 CPU-minutes that CI aims
-at, and it is listed as open. On a machine with 2 cores the same CPU time would take about two and a
-half hours, past CI's 120 minutes.
+`bash .ci/run` on a clean clone, with an empty HOME and `../shared` beside it, took 1 h 30 min 7 s
+on 8 cores with no other simulation on the machine, and 479 CPU-minutes in all (28503 s of user and
+248 s of system time of every process of the run, from `/usr/bin/time -v`, commit ad72191). Of
+that, the rows of `signoff run signoff/cdc.toml` took 4504 s, its three planted faults 802 s and the
+tests 71 s. The `leads` bench, new in this run, starts after the locked rows' runs and converts its
+three inputs one after another, so it ran alone at the end for about 25 minutes. The 42
+conversions of the convert, leads, wakeup and model benches make up most of the time. It is over
+the 30 minutes and 180 CPU-minutes that CI aims at, and it is listed as open. On a machine with 2
+cores the same CPU time would take about four hours, past CI's 120 minutes.
 
 Every open item, with its reason, is listed in `signoff/pending`.
 
@@ -158,10 +164,12 @@ Every open item, with its reason, is listed in `signoff/pending`.
 | EXC, SNS | analog | drive and sense electrodes of the sensor |
 | DOUT[13:0], DRDY | output | code and its one-cycle strobe |
 
-Keep the sensor's EXC lead at 5 pF or less to ground. At tt every row holds with 5 pF on both leads
-and with 10 pF on SNS alone, while 10 pF on EXC costs 6.2 fF of nonlinearity (`make leads`,
-`doc/leads.rst`). The SNS lead moves the reading by about -0.33 fF per pF, an offset that the
-calibration with the sensor removes.
+The rows hold the sensor with 1 pF from each lead to ground (`convert`) and with 10 pF from each
+(`leads_nonlinearity` and `leads_reading`, `leads` bench), at every corner. Other lead
+combinations, such as 10 pF on one lead alone, have not been simulated with this release's
+excitation driver (`doc/leads.rst`). The SNS
+lead moves the reading by about -0.33 fF per pF, an offset that the calibration with the sensor
+removes.
 
 One code step is Cu / 1024, so a reading is `C = Coff + DOUT * Cu / 1024` with Cu = 0.42 pF and
 Coff = 7 Cu at the typical corner. DOUT is clamped to 0 to 16383, and an input beyond either end of
@@ -193,7 +201,7 @@ Other targets:
 |---|---|
 | `make layout picture` | draws the capacitor bank (`build/layout/cdc_capbank.gds`) and redraws its picture |
 | `make flow` | takes the control logic through the OpenROAD flow into `build/flow` (`doc/logic_flow.rst`) |
-| `make datasheet` | draws the datasheet's curves from the last `signoff run signoff/cdc.toml` |
+| `make datasheet` | draws the datasheet's curves and writes its table of the supply split from the last `signoff run signoff/cdc.toml` |
 | `make crossed` | runs the short benches at ten crossed corners and conversions at four of them, outside CI (`doc/crossed_corners.rst`) |
 | `make leads` | converts 4.5, 6.0 and 7.5 pF at tt with 5 and 10 pF sensor leads, outside CI (`doc/leads.rst`) |
 
@@ -212,7 +220,7 @@ logic, runs the tests of the measurement scripts, the logic, the model and the i
 | `model/` | the behavioural model of the analog core, and the ideal loop |
 | `flow/` | the logic's OpenROAD configuration, constraints and timing and power scripts |
 | `benches/` | ngspice and Icarus testbenches, sensor model and the logic's bridges |
-| `scripts/` | the command benches' scripts, the estimate's fit, the crossed corners, the solver table and the datasheet's plots |
+| `scripts/` | the command benches' scripts, the supply split, the estimate's fit, the crossed corners, the solver table, and the datasheet's plots and power table |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `corners/` | the crossed corners and the sensor lead cases, kept out of CI |
 | `tests/` | tests of the scripts, netlist ports, the logic, the model and the ideal loop; test cases and planted faults |
