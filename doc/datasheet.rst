@@ -330,6 +330,10 @@ the sensor. Note also the following limits of this release:
 * The active power meets 4 uW but not the 2 uW stretch row. The two amplifiers draw 540 nA of the
   689 nA that VDDA gives (table above), and three attempts to cut them left the first integrator
   unsettled after the phase 2 plate edges (``doc/failures.rst``).
+* With 10 pF on each lead at ff_hot, a 6.0 pF conversion took a wrong coarse band and read about
+  1 pF high, because a comparator's decision flipped while its strobe stayed high through the
+  integrators' reset, before the logic sampled it (``doc/failures.rst``). The ``leads`` rows are
+  open until this is mended.
 * The crossed corners (``doc/crossed_corners.rst``) were last run before the bias, the VMID buffer
   and the plate drivers of this release. In that run every block met its rows, and conversions at
   four of them met the reading and nonlinearity rows, but at fast process, 1.62 V and 70 C the

@@ -782,11 +782,19 @@ Ten-picofarad leads at ff_hot took a wrong coarse band
 With the bias, VMID buffer and plate drivers of this release together, the ``leads`` bench at
 ff_hot converted 6.0 pF with 10 pF on each lead into coarse band 12 against 8, so the reading was
 999 fF off and the nonlinearity 1011 fF (clean-clone CI run of commit ad72191). The 4.5 and 7.5 pF
-conversions and the other corners were right. The first coarse packet takes v1 to 0.35 V below
-VMID there, and the next packet moved v1 down by 0.2 V where the runs that landed in band 8 moved
-it up by 0.2 V, with the same comparator decisions before it. The same 6.0 pF deck, run to 470 us,
-landed in band 8 without the supply split's zero-volt sources, and in band 8 with the bias of commit
-ff73c0c, but in band 12 again with the VMID buffer's output stage 1.5 times wider. The coarse step
-with heavy leads at ff_hot therefore sits at a cliff that a small change of the solution tips over,
-rather than on a slow VMID. Both ``leads`` rows stay pending until the coarse packet's swing is
-understood and mended.
+conversions and the other corners were right. The same 6.0 pF deck, run to 470 us, landed in band
+8 without the supply split's zero-volt sources and in band 8 with the bias of commit ff73c0c, but in
+band 12 again with the VMID buffer's output stage 1.5 times wider.
+
+The waveforms of that deck show the cause. The strobe rises at 325.05 us with v1 0.35 V below VMID,
+and every comparator decides 0. The strobe then stays high through phase 1, while the coarse
+step's reset takes v1 and v2 back to VMID, across the held copies (REFM1 0.623 V, REFM2 0.607 V).
+About 12 us later, at 337 us, the middle comparator's StrongARM outputs swapped sides with the
+strobe still high, its set-reset latch followed, and the logic read 1 from all three comparators
+at the falling edge at 350 us, where the runs that landed in band 8 kept 0. A regenerated
+StrongARM with its strobe high is therefore not a safe store for the decision while its inputs
+cross over, at least at ff_hot and 70 C, and whether it flips within the phase depends on small
+differences of the solution. The decision must be held from the strobe to the logic's sampling
+edge by a stage that ignores the inputs (for example, the strobe falling once the latch has
+regenerated, so that the set-reset latch holds alone), or the logic must sample it before the reset
+moves the inputs. Both ``leads`` rows stay pending until that is mended.

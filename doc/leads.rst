@@ -103,4 +103,6 @@ ff_hot  4669 / 8623 / 12579      -12.02               0.379             0.340   
 In the clean-clone CI run of commit ad72191, with the bias and VMID buffer of the power cut as well,
 the ``leads`` bench read a nonlinearity of 0.86 and 0.24 fF and a 6.0 pF error of -9.5 and -8.1 fF
 at tt and ss_cold, but at ff_hot its 6.0 pF conversion took coarse band 12 against 8, which put the
-reading 999 fF off. Both rows are pending, and ``doc/failures.rst`` gives what was found.
+reading 999 fF off: a comparator's decision flipped while its strobe stayed high through the
+integrators' reset, before the logic sampled it. Both rows are pending, and ``doc/failures.rst``
+gives what was found.
