@@ -11,17 +11,21 @@ BASELINE = "BOFF"
 MARKER = "* bank unit and baseline from the netlist"
 
 
-def subcircuit(netlist):
-    """Return the bank's port list and element lines, continuation lines joined."""
+def joined(netlist):
+    """The lines of a netlist with continuation lines joined."""
     lines = []
     for line in netlist.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line.strip())
+    return lines
 
+
+def subcircuit(netlist):
+    """Return the bank's port list and element lines, continuation lines joined."""
     body, ports = None, None
-    for line in lines:
+    for line in joined(netlist):
         words = line.split()
         if not words:
             continue

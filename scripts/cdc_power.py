@@ -2,6 +2,7 @@
 
 import re
 
+import cdc_bank as bank
 import cdc_measure as measure
 
 MARKER = "* supply current by block"
@@ -16,17 +17,6 @@ AMPLIFIERS = {"xint1": "ota1", "xint2": "ota2"}
 
 # Reference charge by the plate it drives
 PLATES = {"xdexc": "excitation", "xdoff": "baseline"}
-
-
-def joined(text):
-    """The lines of a netlist with continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
 
 
 def instance(words):
@@ -85,7 +75,7 @@ def split(texts, top="xcore"):
     Takes and returns a map of file name to text. Also returns (vector, supply, block) for each
     source, where the vector reads the current that the supply gives that instance.
     """
-    lines = {name: joined(text) for name, text in texts.items()}
+    lines = {name: bank.joined(text) for name, text in texts.items()}
     cells = subcircuits([line for text in lines.values() for line in text])
     if CORE not in cells:
         raise measure.MeasureError(f"no subcircuit {CORE} in the hand-written levels")
