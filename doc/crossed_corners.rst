@@ -56,9 +56,25 @@ Corner               Process VDDA    Temp   Res and cap
 Results
 -------
 
-The set has not been run since the bias, the VMID buffer and the plate drivers were changed for
-power (the supply split in ``doc/datasheet.rst``), so the figures below describe the earlier
-circuit. The figures below come from one run of ``make crossed`` started on 2026-12-20 at 22:35 UTC at
+A run of ``make crossed JOBS=8`` on the circuit of commit ad72191 (the bias, VMID buffer and plate
+drivers of the power cut), started on 2026-12-21 at 08:57 UTC on the same machine, gave these
+figures on the schematic:
+
+* Every short bench met every row at every crossed corner, except the power-down current at
+  ``ff_lv_hot``: 24.8 nA against 20 nA, which the specification holds at ff_hot only (7.0 nA
+  there). At 1.62 V the reference (1.8 V) stands above VDDA, so each plate driver's short pull-up
+  switch, whose gate rests at VDDA in power-down, sees 0.18 V of gate drive. The leakage of the 43
+  switches was not measured apart.
+* The tightest figures: VMID kick settling 14.1 us at ``fs_cold`` (15 us), start-up 42.5 us at
+  ``ff_hot_rc_high`` (50 us), IB1 23.6 to 34.0 nA, phase margins 58.6 deg (first integrator,
+  ``ff_hot_rc_high``) and 61.8 deg (second, ``ss_cold_rc_low``), middle offset -5.4 to +1.3 mV.
+* Conversions at ``ss_hv_cold``, ``ss_lv_hot`` and ``ff_lv_hot`` met the reading and nonlinearity
+  rows (0.48 fF worst, at ``ss_hv_cold``). The first integrator's swing now meets the row at
+  ``ff_lv_hot`` (0.24 V, against 0.46 V before), because EXC no longer falls late there, but misses
+  it at ``ss_hv_cold`` (0.389 V against 0.35 V), where EXC's 20 drivers make it fall ahead of the
+  plates. The conversion at ``ff_hv_cold`` had not finished when this was written.
+
+The table below is the earlier run, on the circuit before the power cut. The figures below come from one run of ``make crossed`` started on 2026-12-20 at 22:35 UTC at
 commit ``8376190``, on this release's 8-core 2.0 GHz machine, on the schematic (every block as
 transistors with estimated wire loads, the capacitor bank extracted from its layout, no mismatch).
 A star marks a figure that misses its row. The power-down row is held by the specification at

@@ -334,11 +334,11 @@ the sensor. Note also the following limits of this release:
   1 pF high, because a comparator's decision flipped while its strobe stayed high through the
   integrators' reset, before the logic sampled it (``doc/failures.rst``). The ``leads`` rows are
   open until this is mended.
-* The crossed corners (``doc/crossed_corners.rst``) were last run before the bias, the VMID buffer
-  and the plate drivers of this release. In that run every block met its rows, and conversions at
-  four of them met the reading and nonlinearity rows, but at fast process, 1.62 V and 70 C the
-  first integrator swung 0.46 V about VMID for a few hundred nanoseconds, against the 0.35 V that
-  the design holds it to.
+* At the crossed corners (``doc/crossed_corners.rst``) every block meets its rows. Conversions at
+  three of them meet the reading and nonlinearity rows, but at slow process, 1.98 V and 0 C the
+  first integrator swings 0.39 V about VMID, against the 0.35 V that the design holds it to,
+  because EXC falls ahead of the plates there. At fast process, 1.62 V and 70 C the power-down
+  current is 24.8 nA, against the 20 nA that the specification holds at 1.98 V (7.0 nA there).
 * Every block except the capacitor bank is simulated from its schematic with estimated wire loads.
   No other layout is drawn yet.
 * A conversion takes about four times the simulation time that the plan allows, and the whole
