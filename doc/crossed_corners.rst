@@ -72,7 +72,8 @@ figures on the schematic:
   rows (0.48 fF worst, at ``ss_hv_cold``). The first integrator's swing now meets the row at
   ``ff_lv_hot`` (0.24 V, against 0.46 V before), because EXC no longer falls late there, but misses
   it at ``ss_hv_cold`` (0.389 V against 0.35 V), where EXC's 20 drivers make it fall ahead of the
-  plates. The conversion at ``ff_hv_cold`` had not finished when this was written.
+  plates. The conversion at ``ff_hv_cold`` was stopped unfinished, after more than 25 minutes in its 6.0 pF
+  deck, to end the session.
 
 The table below is the earlier run, on the circuit before the power cut. The figures below come from one run of ``make crossed`` started on 2026-12-20 at 22:35 UTC at
 commit ``8376190``, on this release's 8-core 2.0 GHz machine, on the schematic (every block as
