@@ -14,6 +14,11 @@ ROOT = Path(__file__).resolve().parent.parent
 LEADS = {"cexc": "1e-12", "csns": "1e-12"}
 
 
+def levels():
+    """The hand-written levels of the core, by file name."""
+    return {path.name: path.read_text() for path in sorted((ROOT / "spice").glob("*.spice"))}
+
+
 def write_deck(folder, body, parameters, supply=False):
     """Write a deck from a bench body, with the corner's models and cells and the given .params.
 
@@ -34,16 +39,16 @@ def write_deck(folder, body, parameters, supply=False):
     # Keep a bench's own title line as a comment below the run's title
     if not text.startswith("*"):
         text = "* " + text
-    levels = ROOT / "spice"
+    included = ROOT / "spice"
     if supply:
-        texts = {path.name: path.read_text() for path in sorted(levels.glob("*.spice"))}
-        written, sources = power.split(texts)
-        levels = folder / "split"
-        levels.mkdir(exist_ok=True)
+        written, sources = power.split(levels())
+        folder_levels = folder / "split"
+        folder_levels.mkdir(exist_ok=True)
         for name, level in written.items():
-            (levels / name).write_text(level)
+            (folder_levels / name).write_text(level)
+        included = folder_levels
         text = power.insert(text, sources)
-    text = text.replace(".include ../spice/", f".include {levels}/")
+    text = text.replace(".include ../spice/", f".include {included}/")
     text = text.replace(".include sensor.spice", f".include {ROOT}/benches/sensor.spice")
     text = text.replace(".include logic.spice", f".include {folder}/logic.spice")
     text = text.replace(".include quantizer_thresholds.spice", f".include {ROOT}/benches/quantizer_thresholds.spice")

@@ -65,8 +65,7 @@ def main(arguments=None):
             print(f"cu_ff = {unit * 1e15:.4f}")
             print(f"coff_ff = {baseline * 1e15:.4f}")
         if name == SPLIT:
-            texts = {path.name: path.read_text() for path in sorted((cdc_run.ROOT / "spice").glob("*.spice"))}
-            _, sources = power.split(texts)
+            _, sources = power.split(cdc_run.levels())
             print(f"vdda_{name}_na = {-supply * 1e9:.3f}")
             print(f"vref_{name}_na = {-reference * 1e9:.3f}")
             for key, current in power.by_block(sources, values, supply, reference).items():
