@@ -39,9 +39,8 @@ xcomp vdd_comp 0 0 0 0 0 0 comp_out cdc_comparator
 vph vdd_ph 0 {vdd}
 xph vdd_ph 0 clk pd vdd_ph vdd_ph ph1 ph2e ph2 ph1p phs phr1 phr1b phr2 phr2b cdc_phases
 
-vpdrv vdd_pdrv 0 {vdd}
 vpref ref_pdrv 0 {vref}
-xpdrv ref_pdrv vdd_pdrv 0 0 0 pdrv_plate cdc_plate_driver
+xpdrv ref_pdrv 0 0 0 pdrv_plate cdc_plate_driver
 cpdrv pdrv_plate 0 0.5p
 
 vtg vdd_tg 0 {vdd}
@@ -51,7 +50,7 @@ ctg1 tg_b1 0 0.1p
 ctg2 tg_b2 0 0.1p
 
 .tran 1u 500u
-.save i(vdda) i(vref) i(vbias) i(vota) i(vcomp) i(vph) i(vpdrv) i(vpref) i(vtg)
+.save i(vdda) i(vref) i(vbias) i(vota) i(vcomp) i(vph) i(vpref) i(vtg)
 
 * mean over the last 100 us; leaves scaled by their count in the core, drivers in parallel counted each
 .meas tran core_vdda avg i(vdda) from=400u to=500u
@@ -60,7 +59,6 @@ ctg2 tg_b2 0 0.1p
 .meas tran leaf_ota avg i(vota) from=400u to=500u
 .meas tran leaf_comp avg i(vcomp) from=400u to=500u
 .meas tran leaf_phases avg i(vph) from=400u to=500u
-.meas tran leaf_driver avg i(vpdrv) from=400u to=500u
 .meas tran leaf_driver_ref avg i(vpref) from=400u to=500u
 .meas tran leaf_tgate avg i(vtg) from=400u to=500u
 .meas tran pd_current_na param='-(core_vdda + core_vref) * 1e9'
@@ -68,7 +66,7 @@ ctg2 tg_b2 0 0.1p
 .meas tran otas_na param='-2 * leaf_ota * 1e9'
 .meas tran comparators_na param='-3 * leaf_comp * 1e9'
 .meas tran phases_na param='-leaf_phases * 1e9'
-.meas tran drivers_na param='-43 * (leaf_driver + leaf_driver_ref) * 1e9'
+.meas tran drivers_na param='-43 * leaf_driver_ref * 1e9'
 .meas tran switches_na param='-8 * leaf_tgate * 1e9'
 .meas tran reference_na param='-core_vref * 1e9'
 .end

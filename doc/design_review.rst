@@ -149,6 +149,12 @@ with the capacitor bank extracted from its layout.
        at 0 or 16.
      - ``tests/test_ideal_loop.py`` reads 2.5 pF and 12 pF as 0 and 16383 at the unit of each corner;
        the logic bench, ``benches/cdc_logic_tb.sv``
+   * - PD-1
+     - At VDDA 1.62 V each plate driver's pull-up gate sat 0.18 V below its VREF source, drawing
+       24.85 nA in power-down (ff_hot).
+     - serious
+     - NAND pull-ups on VREF, VDDA pin removed. Five more cases passed.
+     - ``pd_current`` at ff_hot, both supplies
 
 Review of the threshold plates and the integrator ports
 -------------------------------------------------------

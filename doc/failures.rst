@@ -644,8 +644,8 @@ is faster still, so the edges match at 1.8 V and typical process only. This is t
 read from the edge times above. The other crossed corners' conversions have not been run yet. The
 proposed fix is to drive the driver's output pair from one level at every supply, for example the
 gate inverter of each plate driver supplied from VREF, so that both edges scale together. That
-changes ``cdc_plate_driver``, which every plate and EXC share, and it has not been made or
-simulated. The row should hold this excursion, because the same edge imbalance with a larger EXC
+changes ``cdc_plate_driver``, which every plate and EXC share. The pull-down limiter's gate was
+later moved to VREF for this, and the driver's NAND for the power-down current (below). The row should hold this excursion, because the same edge imbalance with a larger EXC
 lead becomes a reading error (the section above), so v1_swing is the early warning of that path.
 
 Clock edges skipped at a truncation tolerance above 1
@@ -797,4 +797,19 @@ cross over, at least at ff_hot and 70 C, and whether it flips within the phase d
 differences of the solution. The decision must be held from the strobe to the logic's sampling
 edge by a stage that ignores the inputs (for example, the strobe falling once the latch has
 regenerated, so that the set-reset latch holds alone), or the logic must sample it before the reset
-moves the inputs. Both ``leads`` rows stay pending until that is mended.
+moves the inputs. Both ``leads`` rows were pending until the plate drivers' NAND moved to VREF
+(below). With it, the same conversion keeps band 8 and both rows are met at every corner, but the
+decision is still held by the StrongARM with its strobe high, so the hazard is not mended.
+
+Plate drivers drew from VREF in power-down at 1.62 V
+----------------------------------------------------
+
+Each plate driver's pull-up switch is sourced from VREF through its limiter, but its gate came from a
+NAND whose pull-ups sat on VDDA. In power-down the NAND's output rests at VDDA, so at 1.62 V the
+switch's gate stood 0.18 V below its source, and the 43 switches conducted in subthreshold through
+the plates and the closed pull-downs to VSSA. At fast process and 70 C the core drew 24.85 nA in
+power-down at 1.62 V, 20.2 nA of it from VREF, against the 20 nA row (``pd_current`` at ff_hot and
+VDDA 1.62 V, commit 48c4f39). The bench had been judged at 1.98 V alone, where VREF stands below
+VDDA and the core drew 7.0 nA. The NAND's pull-ups now take their source and n-well from VREF, so the
+switch's gate rises to its source at every VDDA, and the driver has no VDDA pin. The same bench now
+reads 5.83 nA at 1.62 V and 7.44 nA at 1.98 V.

@@ -17,7 +17,9 @@ OUT = Path("build/crossed")
 # Conversions at the four corners where process, supply and temperature cross
 CONVERT_CORNERS = ("ss_hv_cold", "ss_lv_hot", "ff_lv_hot", "ff_hv_cold")
 
-ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<value>\S+) (?P<unit>\S*) ?\((?P<limit>[^)]*)\) at (?P<corner>\S+)$")
+ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<value>\S+) (?P<unit>\S*) ?\((?P<limit>[^)]*)\) "
+                 r"at (?P<corner>\S+)(?: (?P<condition>\w+=[^\s;]+))?(?:; (?P<count>\d+) values from (?P<low>\S+) to (?P<high>\S+))?$")
+FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\S+?)(?: (?P<condition>\w+=\S+))?:(?P<printed>.*)$")
 UNMEASURED = re.compile(r"^row (?P<row>\w+), not measured: (?P<fault>.*)$")
 
 
@@ -35,18 +37,22 @@ def parse(bench, corner, text):
     rows = []
     for line in text.splitlines():
         line = line.strip()
-        if line.startswith(f"{bench} {corner}:"):
-            figures = {}
-            printed = line.split(":", 1)[1]
+        heading = FIGURES.match(line)
+        if heading and heading["bench"] == bench and heading["corner"] == corner:
+            figures = figures or {}
+            printed = heading["printed"]
 
             # signoff prints a failed run's error where the figures go
             if "=" not in printed:
                 raise ValueError(f"{bench} at {corner}:{printed}")
+
+            # Name the figures of a run at a row's own condition (a supply, say) after it
+            suffix = f" at {heading['condition']}" if heading["condition"] else ""
             for item in printed.split(","):
                 name, _, value = item.strip().partition("=")
-                if not value:
+                if not name or not value:
                     raise ValueError(f"{bench} at {corner}: garbled figure {item!r}")
-                figures[name] = value
+                figures[name + suffix] = value
         elif UNMEASURED.match(line):
             match = UNMEASURED.match(line)
             rows.append({"row": match["row"], "status": f"not measured: {match['fault']}",
@@ -55,7 +61,14 @@ def parse(bench, corner, text):
             match = ROW.match(line)
             if not match or match["corner"] != corner:
                 raise ValueError(f"{bench} at {corner}: unread row line {line!r}")
-            rows.append(match.groupdict())
+            row = match.groupdict()
+
+            # Keep the condition of the worst value, and the range of a row judged at several
+            if row["condition"]:
+                row["value"] += f" at {row['condition']}"
+            if row["count"]:
+                row["value"] += f" ({row['count']} values, {row['low']} to {row['high']})"
+            rows.append({key: row[key] for key in ("row", "status", "value", "unit", "limit", "corner")})
     if figures is None:
         raise ValueError(f"{bench} at {corner}: no figures printed")
     return figures, rows

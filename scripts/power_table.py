@@ -13,9 +13,9 @@ END = ".. table of the supply split, end"
 VOLTS = 1.8
 
 ROWS = [
-    ("VREF", "vref_excitation", "Excitation driver: the sensor and its EXC lead"),
-    ("VREF", "vref_baseline", "Baseline plates"),
-    ("VREF", "vref_units", "Unit plates of the feedback"),
+    ("VREF", "vref_excitation", "Excitation driver: the sensor, its EXC lead and the driver's gates"),
+    ("VREF", "vref_baseline", "Baseline plates and their drivers"),
+    ("VREF", "vref_units", "Unit plates of the feedback and their drivers"),
     ("VREF", "vref_rest", "Rest of VREF, outside the leaf cells"),
     ("VDDA", "vdda_ota1", "First integrator's amplifier"),
     ("VDDA", "vdda_ota2", "Second integrator's amplifier"),
@@ -23,7 +23,6 @@ ROWS = [
     ("VDDA", "vdda_comparators", "Three comparators"),
     ("VDDA", "vdda_strobe", "Strobe driver and threshold plates"),
     ("VDDA", "vdda_phases", "Phase generator"),
-    ("VDDA", "vdda_drivers", "Plate drivers' gates"),
     ("VDDA", "vdda_switches", "Switches' gate inverters"),
     ("VDDA", "vdda_rest", "Rest of VDDA, outside the leaf cells"),
 ]

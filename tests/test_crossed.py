@@ -135,3 +135,31 @@ def test_table_counts_a_missing_or_failed_conversion():
     text, failed = crossed.table(results, ["ff_lv_hot"])
     assert failed == 1
     assert "not run: convert at ff_lv_hot: no figures printed" in text
+
+
+POWER_DOWN = (CASES / "pd_current.ff_lv_hot.log").read_text()
+
+
+def test_parse_names_each_supply_and_keeps_the_worst_with_its_condition():
+    print("pd_current at two supplies: each run's figures under its supply, the row's worst with its own")
+    for text in (POWER_DOWN, "\n".join(reversed(POWER_DOWN.splitlines()[:2])) + "\n" + "\n".join(POWER_DOWN.splitlines()[2:])):
+        figures, rows = crossed.parse("pd_current", "ff_lv_hot", text)
+        assert figures["pd_current_na at vdd=1.62"] == "5.7813"
+        assert figures["pd_current_na at vdd=1.98"] == "7.4839"
+        assert "pd_current_na" not in figures
+        assert rows == [{"row": "power_down_current", "status": "met on the schematic",
+                         "value": "7.48386 at vdd=1.98 (2 values, 5.7813 to 7.4839)", "unit": "nA",
+                         "limit": "at most 20", "corner": "ff_lv_hot"}]
+
+
+@pytest.mark.parametrize("text", [
+    POWER_DOWN.replace("at ff_lv_hot vdd=1.98;", "at ff_lv_hot vdd=;"),
+    POWER_DOWN.replace("2 values from 5.7813 to 7.4839", "2 values from 5.7813"),
+    POWER_DOWN.replace("at ff_lv_hot vdd=1.98;", "at ff_hot vdd=1.98;"),
+    POWER_DOWN.replace("pd_current ff_lv_hot vdd=1.62:", "pd_current ff_hot vdd=1.62:").replace(
+        "pd_current ff_lv_hot vdd=1.98:", "pd_current ff_hot vdd=1.98:"),
+    POWER_DOWN.replace("pd_current_na=5.7813", "=5.7813"),
+])
+def test_parse_refuses_a_garbled_run_at_a_condition(text):
+    with pytest.raises(ValueError):
+        crossed.parse("pd_current", "ff_lv_hot", text)

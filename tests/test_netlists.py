@@ -12,7 +12,7 @@ PORTS = {
     "cdc_ota": "VDDA VSSA INP INN OUT IBIAS PD",
     "cdc_comparator": "VDDA VSSA INP1 INN1 INP2 INN2 STROBE COMP",
     "cdc_phases": "VDDA VSSA CLK PD RST1 RST2 PHI1 PHI2E PHI2 PHI1P STROBE R1 R1B R2 R2B",
-    "cdc_plate_driver": "VREF VDDA VSSA SEL PHASE PLATE",
+    "cdc_plate_driver": "VREF VSSA SEL PHASE PLATE",
     "cdc_tgate": "VDDA VSSA A B EN",
     "cdc_strobe_driver": "VDDA VSSA STROBE PLATEH PLATEL STROBED",
     "cdc_capbank": "TOP " + " ".join(f"B{index}" for index in range(16)) + " BOFF VSSA",

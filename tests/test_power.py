@@ -23,13 +23,11 @@ def test_sources_of_small_core():
         ("i(v.xcore.xint1.vsplit_vdda_ota)", "VDDA", "ota1"),
         ("i(v.xcore.xint1.vsplit_vdda_rin)", "VDDA", "switches"),
         ("i(v.xcore.vsplit_vdda_bias)", "VDDA", "bias"),
-        ("i(v.xcore.vsplit_vdda_d0)", "VDDA", "drivers:units"),
         ("i(v.xcore.vsplit_vref_d0)", "VREF", "drivers:units"),
-        ("i(v.xcore.vsplit_vdda_dexc)", "VDDA", "drivers:excitation"),
         ("i(v.xcore.vsplit_vref_dexc)", "VREF", "drivers:excitation"),
     ]
     text = written["levels.spice"]
-    assert "xdexc VREF_xdexc VDDA_xdexc VSSA PD PD EXC cdc_plate_driver m=8" in text
+    assert "xdexc VREF_xdexc VSSA PD PD EXC cdc_plate_driver m=8" in text
     assert "xint1 VDDA VSSA VG V1 VMID IB PD cdc_int1" in text
     assert "xcmid VMID VSSA cmid_stand_in" in text
 
@@ -48,7 +46,7 @@ def test_split_of_known_currents_in_ngspice(tmp_path):
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
     values = measure.read_log(done.stdout + done.stderr)
     sums = power.by_block(sources, values, values["i_vdda"], values["i_vref"])
-    expected = {"vdda_ota1": 1.8e-6, "vdda_switches": 0.1e-6, "vdda_bias": 0.5e-6, "vdda_drivers": 0.09e-6,
+    expected = {"vdda_ota1": 1.8e-6, "vdda_switches": 0.1e-6, "vdda_bias": 0.5e-6,
                 "vref_units": 0.2e-6, "vref_excitation": 1.6e-6, "vdda_rest": 0.0, "vref_rest": 0.0}
     assert sums.keys() == expected.keys()
     for key, value in expected.items():
@@ -60,9 +58,9 @@ def test_deck_gets_saves_and_measures():
     _, sources = power.split(LEVELS)
     deck = f".tran 1u 1m\n.save v(out)\n.control\nrun\n{power.MARKER}\n.endc\n"
     head, tail = power.insert(deck, sources, start="10u", stop="20u").split(".control")
-    assert head.count(".save i(v.xcore.") == 7
-    assert tail.count(" avg i(v.xcore.") == 7
-    assert "meas tran supply6 avg i(v.xcore.vsplit_vref_dexc) from=10u to=20u" in tail
+    assert head.count(".save i(v.xcore.") == 5
+    assert tail.count(" avg i(v.xcore.") == 5
+    assert "meas tran supply4 avg i(v.xcore.vsplit_vref_dexc) from=10u to=20u" in tail
 
 
 def test_missing_measure_fails():

@@ -34,9 +34,9 @@ def test_table_rows_in_power_and_share(tmp_path):
     power_table.main(run, target, "a test run")
     text = target.read_text()
     assert text.startswith("before\n") and text.endswith("\nafter\n") and "stale table" not in text
-    whole = 910.0
+    whole = 780.0
     assert "     - First integrator's amplifier\n     - 50.0\n     - 0.090\n" in text
-    assert f"     - Total\n     - {sum(10.0 * i for i in range(5, 14)):.1f}\n" in text
+    assert f"     - Total\n     - {sum(10.0 * i for i in range(5, 13)):.1f}\n" in text
     assert f"     - {100 / whole:.0%}\n" in text
     assert "999" not in text
 

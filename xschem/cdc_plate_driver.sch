@@ -6,24 +6,23 @@ S {}
 E {}
 T {Bottom-plate driver} 0 -420 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -340 0 0 {name=p1 lab=VREF}
-C {iopin.sym} 0 -310 0 0 {name=p2 lab=VDDA}
 C {iopin.sym} 0 -280 0 0 {name=p3 lab=VSSA}
 C {ipin.sym} 0 -250 0 0 {name=p4 lab=SEL}
 C {ipin.sym} 0 -220 0 0 {name=p5 lab=PHASE}
 C {opin.sym} 0 -190 0 0 {name=p6 lab=PLATE}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -100 0 0 {name=M1 L=0.6 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=VDDA}
+C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=VREF}
 C {lab_pin.sym} 180 -100 0 0 {name=l2 lab=SEL}
 C {lab_pin.sym} 220 -70 0 1 {name=l3 lab=GATE}
-C {lab_pin.sym} 220 -100 0 1 {name=l4 lab=VDDA}
-T {NAND pull-up, HVT for power-down leakage, L=0.6 because the ss model of a 0.42 um HVT PMOS leaks uA at L=0.4 to 0.5} 260 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -100 0 1 {name=l4 lab=VREF}
+T {NAND pull-up on VREF, so GATE rises to the level of M5's source at every VDDA and M5 is off in power-down. HVT for power-down leakage, L=0.6 because the ss model of a 0.42 um HVT PMOS leaks uA at L=0.4 to 0.5} 260 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 20 0 0 {name=M2 L=0.6 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 220 -10 0 1 {name=l5 lab=VDDA}
+C {lab_pin.sym} 220 -10 0 1 {name=l5 lab=VREF}
 C {lab_pin.sym} 180 20 0 0 {name=l6 lab=PHASE}
 C {lab_pin.sym} 220 50 0 1 {name=l7 lab=GATE}
-C {lab_pin.sym} 220 20 0 1 {name=l8 lab=VDDA}
+C {lab_pin.sym} 220 20 0 1 {name=l8 lab=VREF}
 T {as M1} 260 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=M3 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -52,7 +51,7 @@ C {lab_pin.sym} 720 -130 0 1 {name=l17 lab=UP}
 C {lab_pin.sym} 680 -100 0 0 {name=l18 lab=GATE}
 C {lab_pin.sym} 720 -70 0 1 {name=l19 lab=PLATE}
 C {lab_pin.sym} 720 -100 0 1 {name=l20 lab=VREF}
-T {Pull-up switch beside the plate, so UP stays at VREF and the limiter's channel is never recharged. Short, so the gate charge from VDDA is small and the limiter sets the edge} 760 -110 0 0 0.2 0.2 {}
+T {Pull-up switch beside the plate, so UP stays at VREF and the limiter's channel is never recharged. Short, so its gate charge is small and the limiter sets the edge} 760 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 20 0 0 {name=M6 L=0.25 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 -10 0 1 {name=l21 lab=PLATE}

@@ -13,9 +13,6 @@ L 4 -80 95 -80 -95 {}
 B 5 -102.5 -77.5 -97.5 -73.5 {name=VREF dir=inout}
 L 4 -100 -75 -80 -75 {}
 T {VREF} -75 -82 0 0 0.15 0.15 {}
-B 5 -102.5 -47.5 -97.5 -43.5 {name=VDDA dir=inout}
-L 4 -100 -45 -80 -45 {}
-T {VDDA} -75 -52 0 0 0.15 0.15 {}
 B 5 -102.5 -17.5 -97.5 -13.5 {name=VSSA dir=inout}
 L 4 -100 -15 -80 -15 {}
 T {VSSA} -75 -22 0 0 0.15 0.15 {}

@@ -12,8 +12,7 @@ r1 VDDA VSSA 18meg
 r1 VDDA VSSA 3.6meg
 .ends cdc_bias
 
-.subckt cdc_plate_driver VREF VDDA VSSA SEL PHASE PLATE
-r1 VDDA VSSA 180meg
+.subckt cdc_plate_driver VREF VSSA SEL PHASE PLATE
 r2 VREF VSSA 9meg
 .ends cdc_plate_driver
 

@@ -11,7 +11,7 @@ cwin IN VSSA 50f
 .subckt cdc_core VDDA VSSA VREF PD EXC SEL
 xbias VDDA VSSA PD IB VMID cdc_bias
 xint1 VDDA VSSA VG V1 VMID IB PD cdc_int1
-xd0 VREF VDDA VSSA SEL PD B0 cdc_plate_driver
-xdexc VREF VDDA VSSA PD PD EXC cdc_plate_driver m=8
+xd0 VREF VSSA SEL PD B0 cdc_plate_driver
+xdexc VREF VSSA PD PD EXC cdc_plate_driver m=8
 xcmid VMID VSSA cmid_stand_in
 .ends cdc_core
