@@ -103,7 +103,9 @@ Power-up, power-down and wake-up
    within 2 fF of a conversion from a settled state.
 4. To power down, raise PD after DRDY. PD raised during a conversion aborts it without a DRDY.
    In power-down the phase generator stops, every plate rests at VSSA, the bias and both
-   amplifiers are off, and the current from VDDA and VREF stays below 20 nA.
+   amplifiers are off, and no plate driver conducts from VREF. At fast process and 70 C the
+   current from VDDA and VREF together is 5.8 nA at VDDA 1.62 V and 7.4 nA at 1.98 V, within the
+   20 nA limit.
 
 Electrical characteristics
 --------------------------
@@ -162,8 +164,8 @@ Electrical characteristics
      - 0.3 uW budget
      - routed netlist, ``flow``
    * - Power-down current, VDDA and VREF, CLK running
-     - 7.0 nA at ff_hot
-     - at most 20 nA at ff_hot
+     - 5.8 nA at VDDA 1.62 V and 7.4 nA at 1.98 V, at ff_hot
+     - at most 20 nA at ff_hot, VDDA 1.62 to 1.98 V
      - schematic, ``pd_current``
    * - Wake-up: conversion armed on the CLK edge 100 us after PD falls, against a settled one
      - 0 / 0 / 0 fF
@@ -206,7 +208,7 @@ and by block. In that conversion every leaf cell draws each supply through its o
 source, and each row is the mean current of its block's sources over the conversion (250 to
 4250 us). The rest rows give what the supply feeds outside the leaf cells, which is nothing in this
 core. The reference's three rows are the charge of the sensor with its EXC lead, of the baseline
-and of the feedback units, and they stand close to ``(2 Cx + 1.3 pF) VREF f``, so the supply
+and of the feedback units, each with the gates of its plate drivers, and they stand close to ``(2 Cx + 1.3 pF) VREF f``, so the supply
 current of the amplifiers is where power can still be saved. At 7.5 pF the reference gives more
 charge, which is why the power row, taken at the largest of the three sensors, reads higher than
 this table's total.
