@@ -42,7 +42,8 @@ Pins
      - drive electrode of the sensor
    * - SNS
      - analog
-     - sense electrode of the sensor, held at VSSA potential
+     - sense electrode of the sensor, near VSSA potential; it dips below VSSA briefly at the
+       start of each phase 2, while EXC falls ahead of the plates
    * - DOUT[13:0]
      - output
      - code of the last conversion
@@ -96,8 +97,9 @@ Power-up, power-down and wake-up
 
 1. At power-up, hold PD high for at least one whole CLK period, with CLK running, so that the
    control logic resets on both clock edges.
-2. Release PD. The bias starts by itself, and VMID and both amplifiers' bias currents settle
-   within 28 us.
+2. Release PD. The bias starts by itself. With CLK running, the integrators' resets slow VMID's
+   settling beyond the start-up figure below, which holds CLK high, and VMID has settled by the
+   arming edge of step 3.
 3. Arm the first conversion on a rising CLK edge 100 us or more after PD falls, that is, with
    START high at that edge. A conversion armed on the edge exactly 100 us after PD falls lands
    within 2 fF of a conversion from a settled state.
@@ -171,7 +173,8 @@ Electrical characteristics
      - 0 / 0 / 0 fF
      - at most 2 fF
      - schematic, ``wakeup``
-   * - Start-up from every node at ground: VMID within 5 mV, both amplifiers' tail currents within 2 %
+   * - Start-up from every node at ground, with CLK held high: VMID within 5 mV, both amplifiers'
+       tail currents within 2 %
      - 36.4 / 45.5 / 27.7 us
      - at most 50 us
      - schematic, ``startup``

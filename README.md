@@ -54,7 +54,7 @@ SIGNOFF PASS.
 | Power-down current at ff_hot | pd_current | at most 20 nA | 7.0 nA | schematic | met |
 | Phase margin, first integrator | stability | at least 55 deg | 63.0 deg worst (ff_hot) | schematic | met |
 | Phase margin, second integrator | stability | at least 55 deg | 66.4 deg worst (ff_hot) | schematic | met |
-| Bias start-up from zero, VMID and both amplifiers' tails | startup | at most 50 us | 45.5 us worst (ss_cold), 36.4 us tt | schematic | met |
+| Bias start-up from zero with CLK held high, VMID and both amplifiers' tails | startup | at most 50 us | 45.5 us worst (ss_cold), 36.4 us tt | schematic | met |
 | Noise at 6 pF, estimate from .noise and kT/C | model | at most 0.5 fF (stretch 0.3 fF) | 0.20 fF worst (tt) | model | met (stretch met) |
 | INL over 4 to 8 pF, 5 seeds at each corner | model | at most 1 fF | 0.59 fF worst (ss_cold) | model | met |
 | Model against transistors at 6.0 pF | model | at most 1 fF | 0.43 fF worst (tt), 0.00 fF ss_cold and ff_hot | model and schematic | met |
