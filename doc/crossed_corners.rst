@@ -22,15 +22,17 @@ Each figure is judged by signoff against the row it feeds in ``signoff/cdc.toml`
 script exits non-zero when a run prints no figure or a row is not measured.
 
 The short benches are ``quantizer``, ``ota``, ``comparator``, ``bias``, ``startup``,
-``stability``, ``phases`` and ``pd_current``, run at every crossed corner. The ``convert`` bench
+``stability``, ``phases`` and ``pd_current``, run at every crossed corner. The power-down row
+holds its own supplies (1.62 and 1.98 V), so ``pd_current`` runs at both at every corner, in place
+of the corner's VDDA. The ``convert`` bench
 (4.5, 6.0 and 7.5 pF) is run at ``ss_hv_cold``, ``ss_lv_hot``, ``ff_lv_hot`` and ``ff_hv_cold``,
 where it feeds the rows ``function``, ``nonlinearity``, ``v1_swing`` and ``v2_swing``.
 ``wakeup`` and ``model`` are too long for this set.
 
 Every run holds one ngspice process. The script runs four at a time by default, the conversions
-first because each takes about 27 minutes, and ``make crossed JOBS=N`` sets another number up to
-the machine's cores. With four at a time the set takes about 45 minutes on 8 cores, the four
-conversions side by side and then the 80 short runs. The short set alone took 16 minutes.
+first because they take longest, and ``make crossed JOBS=N`` sets another number up to the
+machine's cores. With seven at a time the set took 13 minutes on 8 cores, most of it the 6.0 pF
+conversion at ``ff_hv_cold`` (9.8 CPU-minutes, against 1.3 to 1.7 for every other conversion).
 
 Corners
 -------
@@ -56,30 +58,10 @@ Corner               Process VDDA    Temp   Res and cap
 Results
 -------
 
-A run of ``make crossed JOBS=8`` on the circuit of commit ad72191 (the bias, VMID buffer and plate
-drivers of the power cut), started on 2026-12-21 at 08:57 UTC on the same machine, gave these
-figures on the schematic:
-
-* Every short bench met every row at every crossed corner, except the power-down current at
-  ``ff_lv_hot``: 24.8 nA against 20 nA, which the specification holds at ff_hot only (7.0 nA
-  there). At 1.62 V the reference (1.8 V) stands above VDDA, so each plate driver's short pull-up
-  switch, whose gate rests at VDDA in power-down, sees 0.18 V of gate drive. The leakage of the 43
-  switches was not measured apart.
-* The tightest figures: VMID kick settling 14.1 us at ``fs_cold`` (15 us), start-up 42.5 us at
-  ``ff_hot_rc_high`` (50 us), IB1 23.6 to 34.0 nA, phase margins 58.6 deg (first integrator,
-  ``ff_hot_rc_high``) and 61.8 deg (second, ``ss_cold_rc_low``), middle offset -5.4 to +1.3 mV.
-* Conversions at ``ss_hv_cold``, ``ss_lv_hot`` and ``ff_lv_hot`` met the reading and nonlinearity
-  rows (0.48 fF worst, at ``ss_hv_cold``). The first integrator's swing now meets the row at
-  ``ff_lv_hot`` (0.24 V, against 0.46 V before), because EXC no longer falls late there, but misses
-  it at ``ss_hv_cold`` (0.389 V against 0.35 V), where EXC's 20 drivers make it fall ahead of the
-  plates. The conversion at ``ff_hv_cold`` was stopped unfinished, after more than 25 minutes in its 6.0 pF
-  deck, to end the session.
-
-The table below is the earlier run, on the circuit before the power cut. The figures below come from one run of ``make crossed`` started on 2026-12-20 at 22:35 UTC at
-commit ``8376190``, on this release's 8-core 2.0 GHz machine, on the schematic (every block as
-transistors with estimated wire loads, the capacitor bank extracted from its layout, no mismatch).
-A star marks a figure that misses its row. The power-down row is held by the specification at
-ff_hot only, and is shown here for information.
+The figures below come from one run of ``make crossed JOBS=7`` on the circuit of commit
+``bfe13c2``, started on 2026-12-21 at 20:57 UTC on an 8-core machine, on the schematic (every
+block as transistors with estimated wire loads, the capacitor bank extracted from its layout, no
+mismatch). A star marks a figure that misses its row.
 
 ========================= =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 Row                       Limit       ss    ss    ff    ff    ss    ff    sf    sf    fs    fs
@@ -87,14 +69,14 @@ Row                       Limit       ss    ss    ff    ff    ss    ff    sf    
                                       cold  hot   hot   cold  rc lo rc hi
 ========================= =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 upper_threshold           1 to 2      1.67  1.38  1.29  1.56  1.28  1.67  1.33  1.62  1.32  1.60
-lower_threshold           1 to 2      1.70  1.40  1.32  1.61  1.33  1.70  1.38  1.65  1.36  1.63
-middle_offset             +/- 20 mV   0.36  1.47  -3.62 -5.26 -3.23 0.52  -0.89 -2.60 -0.56 -1.10
+lower_threshold           1 to 2      1.70  1.40  1.31  1.61  1.33  1.70  1.38  1.65  1.35  1.63
+middle_offset             +/- 20 mV   0.30  1.32  -3.79 -5.39 -3.32 0.40  -1.01 -2.70 -0.68 -1.17
 comparator_leakage        <= 2 nA     0.18  0.20  0.19  0.16  0.16  0.21  0.13  0.20  0.16  0.26
-vmid_kick_settling        <= 15 us    9.07  9.03  4.90  6.64  6.65  6.40  7.73  6.72  8.85  3.75
-bias_startup              <= 50 us    25.4  25.7  19.5  18.8  21.3  23.5  22.3  20.3  25.6  22.7
-bias_current              15 to 50 nA 24.6  27.8  34.1  30.0  30.3  27.2  23.8  31.6  25.4  33.2
-phase_margin_int1         >= 55 deg   62.0  64.0  64.9  64.6  69.0  58.7  66.0  61.3  69.1  61.5
-phase_margin_int2         >= 55 deg   68.5  65.7  64.6  67.3  61.5  70.6  68.0  68.4  64.0  65.1
+vmid_kick_settling        <= 15 us    13.6  13.0  8.26  10.8  9.44  13.3  10.9  9.83  14.1  9.92
+bias_startup              <= 50 us    42.3  42.2  27.5  30.7  30.5  42.5  34.6  32.5  41.5  32.7
+bias_current              15 to 50 nA 24.5  27.8  34.0  29.9  30.1  27.3  23.6  31.7  25.3  33.4
+phase_margin_int1         >= 55 deg   62.1  63.8  64.9  64.6  68.6  58.6  66.1  61.2  68.6  61.4
+phase_margin_int2         >= 55 deg   68.6  65.8  64.8  67.3  61.8  70.8  68.1  68.5  64.1  65.8
 strobe_after_s2           >= 2 ns     17.9  30.7  21.8  12.8  31.7  14.6  29.3  17.1  23.6  15.4
 strobe_before_s1          >= 5 ns     12.7  24.2  18.2  10.0  24.7  10.1  25.2  12.9  17.7  10.8
 phase_gap                 >= 5 ns     26.8  48.0  34.3  19.7  50.4  21.2  48.6  25.9  36.4  22.4
@@ -105,64 +87,62 @@ plates_after_s2_opens     >= 2 ns     11.3  16.8  11.5  7.85  21.1  8.60  16.1  
 upper_plate_before_strobe >= 1 ns     2.56  2.73  2.65  1.93  3.70  2.28  1.73  2.67  3.53  2.96
 lower_plate_before_strobe >= 1 ns     4.88  6.44  5.00  3.51  7.34  4.20  5.86  4.73  6.30  4.47
 reset_outside_phase       0 ns        0     0     0     0     0     0     0     0     0     0
-power_down_current        <= 20 nA    5.92  4.67  4.75  5.94  4.44  6.51  4.38  6.39  4.25  6.30
+pd_current at 1.62 V      <= 20 nA     4.74  5.14  5.78  4.77  4.84  5.83  4.77  5.31  4.65  7.22
+pd_current at 1.98 V      <= 20 nA     6.10  6.48  7.48  6.21  6.04  7.44  6.14  6.71  6.17  8.66
 ========================= =========== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
+The power-down row is held by the specification at fast process and 70 C. There the core draws
+5.8 nA at 1.62 V and 7.4 nA at 1.98 V (the ``pd_current`` bench at ff_hot, and ``ff_hot_rc_high``
+above), and 5.8 and 7.5 nA with the logic supply at 1.62 V (``ff_lv_hot``). No plate driver
+conducts from VREF at either supply, because the NAND that drives each pull-up switch's gate is
+supplied from VREF like the switch, and VREF gives 1.65 nA of the total at both. The other
+corners' power-down figures are for information.
+
 The ``ota`` bench feeds no row. Across the set its open-loop gain is 92.8 to 95.0 dB and its
-unity-gain frequency 0.96 to 1.25 MHz. ``bias_startup`` is timed on the whole analog core, to the
-last of VMID and both amplifiers' tail currents. The phases bench also times the analog events that
-first use the logic's outputs, and ``ff_hv_cold`` has the earliest of them (PHI1 39.4 ns and PHI1P
-59.7 ns after CLK rises, the plates 92.5 ns after CLK falls), so the logic's output budgets are
-taken there (``doc/logic_flow.rst``).
+unity-gain frequency 0.96 to 1.25 MHz. ``bias_startup`` is timed on the whole analog core with CLK
+held high, to the last of VMID and both amplifiers' tail currents. The phases bench also times the
+analog events that first use the logic's outputs, and ``ff_hv_cold`` has the earliest of them, so
+the logic's output budgets are taken there (``doc/logic_flow.rst``).
 
 Conversions
 -----------
 
 The same run converted 4.5, 6.0 and 7.5 pF at four corners, with 1 pF on each sensor lead. Every
-row that the ``convert`` bench feeds is met except the first integrator's swing at ``ff_lv_hot``.
-The power rows are held at tt by the specification, and the figures here are for information.
+row that the ``convert`` bench feeds is met except the first integrator's swing at ``ss_hv_cold``
+and ``ff_hv_cold``. The power rows are held at tt by the specification, and the figures here are
+for information.
 
 ========================= ========= ================ ================ ================= =================
 Figure                    Limit     ss_hv_cold       ss_lv_hot        ff_lv_hot         ff_hv_cold
 ========================= ========= ================ ================ ================= =================
-Codes at 4.5, 6.0, 7.5 pF           2148, 5257, 8366 2135, 5243, 8354 4678, 8633, 12587 4687, 8642, 12597
-Coarse bands                        2, 5, 8          2, 5, 8          4, 8, 12          4, 8, 12
-Reading error at 6.0 pF   +/- 60 fF -6.16 fF         -12.91 fF        -8.23 fF          -4.81 fF
-Nonlinearity              <= 1 fF   0 fF             0.72 fF          0.19 fF           0 fF
-v1 swing                  <= 0.35 V 0.337 V          0.336 V          0.461 V *         0.315 V
-v2 swing                  <= 0.35 V 0.089 V          0.082 V          0.084 V           0.082 V
-Power                     (tt only) 2.66 uW          2.49 uW          2.91 uW           3.00 uW
-CPU a conversion                    8.5 to 8.9 min   8.1 to 8.6 min   8.3 to 8.8 min    8.3 to 8.7 min
+Codes at 4.5, 6.0, 7.5 pF           2150, 5257, 8366 2136, 5243, 8350 4678, 8633, 12587 4687, 8641, 12597
+Coarse bands                        1, 5, 8          1, 5, 8          4, 8, 12          4, 8, 12
+Reading error at 6.0 pF   +/- 60 fF -6.16 fF         -12.91 fF        -8.23 fF          -5.19 fF
+Nonlinearity              <= 1 fF   0.48 fF          0 fF             0.19 fF           0.38 fF
+v1 swing                  <= 0.35 V 0.384 V *        0.280 V          0.229 V           0.364 V *
+v2 swing                  <= 0.35 V 0.145 V          0.106 V          0.082 V           0.086 V
+Power                     (tt only) 2.27 uW          2.17 uW          2.46 uW           2.53 uW
+CPU a conversion                    1.4 to 1.6 min   1.3 to 1.6 min   1.4 to 1.7 min    1.4 to 9.8 min
 ========================= ========= ================ ================ ================= =================
 
-The v1 swing at ``ff_lv_hot`` stays listed here as a miss. It is a transient in the first 300 ns
-of phase 2 of the 7.5 pF conversion's 14-unit packets. The bank's plates rise on PHI2 and reach
-the sense node 15 ns later, while EXC falls half-way only 228 ns after PHI2. The sense node rises
-to 0.51 V and v1 follows to 0.46 V before OTA1 brings both back, and every packet still ends
-within 0.10 V of VMID, so the nonlinearity there is 0.19 fF. The plates' pull-up is driven from
-VREF, which stays at 1.8 V, while the excitation driver's pull-down gate follows VDDA, so at
-1.62 V and 70 C the falling EXC edge loses drive and the rising plates do not. The same imbalance
-is what a 10 pF EXC lead makes at tt (``doc/leads.rst``). Supplying the plate driver's gate
-inverter from VREF would scale both edges together, but that changes ``cdc_plate_driver``, which
-every plate and EXC share, and it is left to the margin work on the sensor's leads
-(``doc/failures.rst``). The swing at ``ss_hv_cold`` and ``ss_lv_hot`` (0.34 V) is close to the
-row, and the nonlinearity at ``ss_lv_hot`` (0.72 fF) is the largest of the set. Their waveforms were
-not examined.
+At 1.98 V the excitation driver's 20 units make EXC fall ahead of the bank's plates at the start of
+phase 2, so the sense node and v1 swing past the row for a short time before OTA1 brings them back.
+The same conversion at ``ff_hv_cold`` on the circuit before the plate drivers' NAND moved to VREF
+(commit ``48c4f39``) read 0.362 V, so the move did not cause this. The nonlinearity stays within
+0.48 fF at all four corners. The waveforms of the two swing misses have not been examined.
 
-Tightest and missing figures
-----------------------------
+Tightest figures
+----------------
 
 Every block works at every crossed corner, and every short bench's figure meets its row. The
 quantizer bench finds each threshold by successive approximation, and the middle comparator's
-offset on 2 v1 + 3 v2 stays within -5.3 to +1.5 mV, with the outer thresholds 1.28 to 1.70 unit
-steps from it. An earlier run of this set, with the quantizer and the read windows of the second
-release, read a middle offset of -46 mV at ff with either supply, and missed the lower spacing at
-sf and cold and at fs and cold. The first run with the resized quantizer found the upper
-threshold plate settling 0.97 ns before the strobe at ``ss_hv_cold`` and 0.02 ns after it at
-``sf_cold``, so the strobe driver's plate inverters were widened (``doc/failures.rst``).
+offset on 2 v1 + 3 v2 stays within -5.4 to +1.3 mV, with the outer thresholds 1.28 to 1.70 unit
+steps from it. The upper threshold plate settles 1.73 ns before the strobe at ``sf_cold``, the
+closest of the set to its 1 ns row. VMID settles after a reset kick within 14.1 us at ``fs_cold``
+(15 us), and the bias starts within 42.5 us at ``ff_hot_rc_high`` (50 us).
 
-The first integrator's phase margin is the tightest of the other figures, at 58.7 deg at
-``ff_hot_rc_high`` against 63.1 deg at ``ff_hot``. The worst configuration is the holding phase
+The first integrator's phase margin is the tightest of the other figures, at 58.6 deg at
+``ff_hot_rc_high`` against 63.0 deg at ``ff_hot``. The worst configuration is the holding phase
 (phase 1), where OTA1 drives Cs2 and the comparators with a feedback factor near 1. High passives
 cost 4 to 8 deg at either process corner, and the fast, hot process costs most of the rest. In
 this OTA both the Miller capacitor and the nulling resistor are kit passives, and the bias current
