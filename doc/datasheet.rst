@@ -134,15 +134,15 @@ Electrical characteristics
      - within 30 fF at tt, 60 fF at every corner
      - schematic, ``convert``
    * - Nonlinearity: 6.0 pF code against the 4.5 to 7.5 pF line
-     - 0.00 / 0.24 / 0.00 fF; at most 0.43 fF over five seeds
+     - 0.00 / 0.24 / 0.19 fF; at most 0.43 fF over five seeds
      - at most 1 fF
      - schematic, ``convert``
    * - INL over 4 to 8 pF, against the 4.0 to 8.0 pF line
-     - 0.51 / 0.45 / 0.36 fF; 0.30 to 0.59 fF over five seeds at each corner
+     - 0.53 / 0.39 / 0.31 fF; 0.28 to 0.56 fF over five seeds at each corner
      - at most 1 fF
      - model, ``model``
    * - Input-referred noise at 6 pF (estimate)
-     - 0.20 / 0.19 / 0.19 fF rms
+     - 0.19 / 0.19 / 0.15 fF rms
      - at most 0.5 fF (stretch 0.3 fF)
      - model, ``model``
    * - Model against transistors, 6.0 pF
@@ -150,15 +150,15 @@ Electrical characteristics
      - at most 1 fF
      - model and schematic, ``model``
    * - With 10 pF from each lead to ground: nonlinearity, and reading at 6.0 pF
-     - 0.86 / 0.24 / 1011 fF and -9.5 / -8.1 / +999 fF (a wrong coarse band at ff_hot)
-     - at most 1 fF and within 60 fF (not met at ff_hot)
+     - 0.86 / 0.96 / 0.00 fF and -9.5 / -9.1 / -11.6 fF
+     - at most 1 fF and within 60 fF
      - schematic, ``leads``
    * - Reading at 7.69 pF, untrimmed
      - -7.1 / -7.0 / -8.7 fF
      - within 60 fF
      - schematic, ``wakeup``
    * - Active power, VDDA and VREF, converting
-     - 2.30 / 1.95 / 2.91 uW (the largest of 4.5, 6.0 and 7.5 pF; 2.10 uW at 6.0 pF and tt)
+     - 2.29 / 1.96 / 2.89 uW (the largest of 4.5, 6.0 and 7.5 pF; 2.10 uW at 6.0 pF and tt)
      - at most 4 uW at tt (stretch 2 uW, not met)
      - schematic, ``convert``
    * - Logic power on DVDD, converting (zero-delay activity, a lower bound)
@@ -183,7 +183,7 @@ Electrical characteristics
      - at least 55 deg
      - schematic, ``stability``
    * - Integrator swing about VMID in the fine step, v1 and v2
-     - 0.31 / 0.33 / 0.24 V and 0.09 / 0.10 / 0.08 V
+     - 0.31 / 0.34 / 0.23 V and 0.11 / 0.10 / 0.09 V
      - at most 0.35 V
      - schematic, ``convert``
    * - Middle comparator offset on 2 v1 + 3 v2
@@ -218,7 +218,7 @@ this table's total.
 
 .. table of the supply split, start
 
-Written by ``scripts/power_table.py`` from the convert bench's 6.0 pF conversion at tt in the clean-clone CI run of commit ad72191 (schematic, capacitor bank extracted).
+Written by ``scripts/power_table.py`` from the convert bench's 6.0 pF conversion at tt in the clean-clone CI run of commit ea2756e (schematic, capacitor bank extracted).
 
 .. list-table::
    :header-rows: 1
@@ -230,19 +230,19 @@ Written by ``scripts/power_table.py`` from the convert bench's 6.0 pF conversion
      - Power (uW)
      - Share
    * - VREF
-     - Excitation driver: the sensor and its EXC lead
-     - 254.9
-     - 0.459
+     - Excitation driver: the sensor, its EXC lead and the driver's gates
+     - 259.7
+     - 0.467
      - 22%
    * - VREF
-     - Baseline plates
-     - 115.5
-     - 0.208
+     - Baseline plates and their drivers
+     - 117.1
+     - 0.211
      - 10%
    * - VREF
-     - Unit plates of the feedback
-     - 109.1
-     - 0.196
+     - Unit plates of the feedback and their drivers
+     - 109.5
+     - 0.197
      - 9%
    * - VREF
      - Rest of VREF, outside the leaf cells
@@ -251,43 +251,38 @@ Written by ``scripts/power_table.py`` from the convert bench's 6.0 pF conversion
      - 0%
    * - VDDA
      - First integrator's amplifier
-     - 404.6
+     - 404.5
      - 0.728
      - 35%
    * - VDDA
      - Second integrator's amplifier
-     - 136.1
+     - 136.3
      - 0.245
      - 12%
    * - VDDA
      - Bias and VMID buffer
-     - 78.6
-     - 0.142
+     - 78.5
+     - 0.141
      - 7%
    * - VDDA
      - Three comparators
-     - 33.0
-     - 0.059
+     - 32.4
+     - 0.058
      - 3%
    * - VDDA
      - Strobe driver and threshold plates
-     - 7.6
+     - 7.9
      - 0.014
      - 1%
    * - VDDA
      - Phase generator
-     - 19.2
-     - 0.035
+     - 19.9
+     - 0.036
      - 2%
    * - VDDA
-     - Plate drivers' gates
-     - 7.5
-     - 0.013
-     - 1%
-   * - VDDA
      - Switches' gate inverters
-     - 2.3
-     - 0.004
+     - 1.0
+     - 0.002
      - 0%
    * - VDDA
      - Rest of VDDA, outside the leaf cells
@@ -296,14 +291,14 @@ Written by ``scripts/power_table.py`` from the convert bench's 6.0 pF conversion
      - -0%
    * - VREF
      - Total
-     - 479.5
-     - 0.863
-     - 41%
+     - 486.2
+     - 0.875
+     - 42%
    * - VDDA
      - Total
-     - 688.9
-     - 1.240
-     - 59%
+     - 680.6
+     - 1.225
+     - 58%
 
 .. table of the supply split, end
 
@@ -333,19 +328,23 @@ The reading is untrimmed, and its gain and offset error (the table above) must b
 the sensor. Note also the following limits of this release:
 
 * The active power meets 4 uW but not the 2 uW stretch row. The two amplifiers draw 540 nA of the
-  689 nA that VDDA gives (table above), and three attempts to cut them left the first integrator
+  681 nA that VDDA gives (table above), and three attempts to cut them left the first integrator
   unsettled after the phase 2 plate edges (``doc/failures.rst``).
-* With 10 pF on each lead at ff_hot, a 6.0 pF conversion took a wrong coarse band and read about
-  1 pF high, because a comparator's decision flipped while its strobe stayed high through the
-  integrators' reset, before the logic sampled it (``doc/failures.rst``). The ``leads`` rows are
-  open until this is mended.
-* At the crossed corners (``doc/crossed_corners.rst``) every block meets its rows. Conversions at
-  three of them meet the reading and nonlinearity rows, but at slow process, 1.98 V and 0 C the
-  first integrator swings 0.39 V about VMID, against the 0.35 V that the design holds it to,
-  because EXC falls ahead of the plates there. At fast process, 1.62 V and 70 C the power-down
-  current is 24.8 nA, against the 20 nA that the specification holds at 1.98 V (7.0 nA there).
+* Each comparator holds its decision in its StrongARM, with the strobe high through the
+  integrators' reset, until the logic samples it on the falling CLK edge. With 10 pF on each lead
+  at ff_hot, an earlier build of this circuit flipped a decision in that time, and its 6.0 pF
+  conversion took a wrong coarse band and read about 1 pF high (``doc/failures.rst``). The
+  present circuit meets both ``leads`` rows at every locked corner, but the hold is unchanged, and
+  the nonlinearity with 10 pF leads reaches 0.96 fF of its 1 fF at ss_cold.
+* At the crossed corners (``doc/crossed_corners.rst``) every block meets its rows, and
+  conversions at all four meet the reading and nonlinearity rows. At 1.98 V and 0 C, though, the
+  first integrator swings 0.38 V (slow process) and 0.36 V (fast process) about VMID, against the
+  0.35 V that the design holds it to, because EXC falls ahead of the plates there. The power-down
+  current at fast process and 70 C is 5.8 nA at VDDA 1.62 V and 7.4 nA at 1.98 V, within the
+  20 nA limit at both supplies.
 * Every block except the capacitor bank is simulated from its schematic with estimated wire loads.
   No other layout is drawn yet.
-* A conversion takes about four times the simulation time that the plan allows, and the whole
-  sign-off takes longer than CI aims at. This is listed in ``signoff/pending`` and does not touch
-  the macro itself.
+* A conversion takes 1.2 to 2.1 CPU-minutes to simulate on the machine of the CI run above,
+  against the 2 minutes that the plan allows, and its share of the third release's conversion has
+  not been measured there. This is listed in ``signoff/pending`` and does not touch the macro
+  itself.

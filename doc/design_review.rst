@@ -383,5 +383,5 @@ ports and the repairs of R4-1, R4-3 and R4-4 have been reviewed since, as above.
   one mismatch value rather than one for each unit.
 * The bias block draws 79 nA at tt against the 80 nA budgeted, and the first amplifier 405 nA
   against 300 nA, because its output must recover from the phase 2 plate edges within the phase at
-  ss_cold. Active power is 2.30 uW at tt against the 4 uW row (the supply split in
-  ``doc/datasheet.rst``, CI run of commit ad72191), and the 2 uW stretch row is missed.
+  ss_cold. Active power is 2.29 uW at tt against the 4 uW row (the supply split in
+  ``doc/datasheet.rst``, CI run of commit ea2756e), and the 2 uW stretch row is missed.

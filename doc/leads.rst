@@ -100,9 +100,9 @@ ss_cold 2142 / 5252 / 8365       -8.57                0.724             0.245   
 ff_hot  4669 / 8623 / 12579      -12.02               0.379             0.340        0.140        3.95
 ======= ======================== ==================== ================= ============ ============ ==========
 
-In the clean-clone CI run of commit ad72191, with the bias and VMID buffer of the power cut as well,
-the ``leads`` bench read a nonlinearity of 0.86 and 0.24 fF and a 6.0 pF error of -9.5 and -8.1 fF
-at tt and ss_cold, but at ff_hot its 6.0 pF conversion took coarse band 12 against 8, which put the
-reading 999 fF off: a comparator's decision flipped while its strobe stayed high through the
-integrators' reset, before the logic sampled it. Both rows are pending, and ``doc/failures.rst``
-gives what was found.
+In the clean-clone CI run of commit ea2756e, with the plate drivers' NAND supplied from VREF, the
+``leads`` bench read a nonlinearity of 0.86, 0.96 and 0.00 fF and a 6.0 pF error of -9.5, -9.1 and
+-11.6 fF at tt, ss_cold and ff_hot, so both rows are met at every locked corner. In the CI run of
+commit ad72191 the 6.0 pF conversion at ff_hot took coarse band 12 against 8, because a comparator's
+decision flipped while its strobe stayed high through the integrators' reset, before the logic
+sampled it. That hold is unchanged (``doc/failures.rst``).

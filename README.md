@@ -38,25 +38,23 @@ three locked corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C) and
 seeds at tt, with every block as a schematic and the capacitor bank extracted from its layout
 (*schematic* below). Model figures come from the behavioural model with its parameters taken from
 block runs at the same corner and seed. Rows held at tt alone are judged there only. The run is
-the clean-clone CI run of commit ad72191. It ended SIGNOFF FAIL on the two rows of the `leads` bench
-at ff_hot, which `signoff/pending` now lists with their cause, so `.ci/run` at the present commit
-should end SIGNOFF OPEN; that has not been run yet. `signoff run signoff/cdc_capbank.toml` ended
-SIGNOFF PASS.
+the clean-clone CI run of commit ea2756e, in which `signoff run signoff/cdc.toml` and `signoff run
+signoff/cdc_capbank.toml` both ended SIGNOFF PASS.
 
 | Row | Bench | Limit | Result | Source | Status |
 |---|---|---|---|---|---|
 | Reading at 6.0 pF, typical (function_typ) | convert | within 30 fF | -6.5 fF at tt | schematic | met |
 | Reading at 6.0 pF, every corner (function) | convert | within 60 fF | -6.2 to -7.8 fF | schematic | met |
-| Nonlinearity, 6.0 pF against the 4.5 and 7.5 pF line | convert | at most 1 fF | 0.00 fF tt, 0.24 fF ss_cold, 0.00 fF ff_hot | schematic | met |
+| Nonlinearity, 6.0 pF against the 4.5 and 7.5 pF line | convert | at most 1 fF | 0.00 fF tt, 0.24 fF ss_cold, 0.19 fF ff_hot | schematic | met |
 | Nonlinearity with mismatch, 5 fixed seeds | convert | at most 1 fF | 0.43 fF worst | schematic | met |
-| Active power at tt | convert | at most 4 uW (stretch 2 uW) | 2.30 uW (at 7.5 pF; 2.10 uW at 6.0 pF) | schematic | met (stretch not met) |
+| Active power at tt | convert | at most 4 uW (stretch 2 uW) | 2.29 uW (at 7.5 pF; 2.10 uW at 6.0 pF) | schematic | met (stretch not met) |
 | Wake-up, conversion armed on the clock edge 100 us after enable | wakeup | at most 2 fF | 0 fF at every corner | schematic | met |
-| Power-down current at ff_hot | pd_current | at most 20 nA | 7.0 nA | schematic | met |
+| Power-down current at ff_hot, VDDA 1.62 and 1.98 V | pd_current | at most 20 nA | 5.8 nA at 1.62 V, 7.4 nA at 1.98 V | schematic | met |
 | Phase margin, first integrator | stability | at least 55 deg | 63.0 deg worst (ff_hot) | schematic | met |
 | Phase margin, second integrator | stability | at least 55 deg | 66.4 deg worst (ff_hot) | schematic | met |
 | Bias start-up from zero with CLK held high, VMID and both amplifiers' tails | startup | at most 50 us | 45.5 us worst (ss_cold), 36.4 us tt | schematic | met |
-| Noise at 6 pF, estimate from .noise and kT/C | model | at most 0.5 fF (stretch 0.3 fF) | 0.20 fF worst (tt) | model | met (stretch met) |
-| INL over 4 to 8 pF, 5 seeds at each corner | model | at most 1 fF | 0.59 fF worst (ss_cold) | model | met |
+| Noise at 6 pF, estimate from .noise and kT/C | model | at most 0.5 fF (stretch 0.3 fF) | 0.19 fF worst (ss_cold) | model | met (stretch met) |
+| INL over 4 to 8 pF, 5 seeds at each corner | model | at most 1 fF | 0.56 fF worst (ss_cold) | model | met |
 | Model against transistors at 6.0 pF | model | at most 1 fF | 0.43 fF worst (tt), 0.00 fF ss_cold and ff_hot | model and schematic | met |
 | Logic bench, failed checks | logic | 0 | 0 | Icarus around the model | met |
 | Reset test, unknown outputs | logic | 0 | 0 | Icarus | met |
@@ -69,10 +67,10 @@ The project's own rows, from the same runs:
 | Row | Bench | Limit | Result | Status |
 |---|---|---|---|---|
 | Slew, capacitance and fanout of the routed logic | flow | 0 | 0 | met |
-| First integrator swing about VMID | convert | at most 0.35 V | 0.33 V worst (ss_cold) | met |
-| Second integrator swing about VMID | convert | at most 0.35 V | 0.10 V worst (ss_cold) | met |
-| Nonlinearity with 10 pF from each lead to ground | leads | at most 1 fF | 0.86 fF tt, 0.24 fF ss_cold, 1011 fF ff_hot | missed at ff_hot, pending |
-| Reading at 6.0 pF with 10 pF from each lead | leads | within 60 fF | -9.5 fF tt, -8.1 fF ss_cold, 999 fF ff_hot | missed at ff_hot, pending |
+| First integrator swing about VMID | convert | at most 0.35 V | 0.34 V worst (ss_cold) | met |
+| Second integrator swing about VMID | convert | at most 0.35 V | 0.11 V worst (tt) | met |
+| Nonlinearity with 10 pF from each lead to ground | leads | at most 1 fF | 0.86 fF tt, 0.96 fF ss_cold, 0.00 fF ff_hot | met |
+| Reading at 6.0 pF with 10 pF from each lead | leads | within 60 fF | -9.5 fF tt, -9.1 fF ss_cold, -11.6 fF ff_hot | met |
 | Reading at 7.69 pF, after large resets | wakeup | within 60 fF | -8.7 fF worst (ff_hot) | met |
 | First amplifier's bias current after start-up | startup | 15 to 50 nA | 22.5 to 36.5 nA | met |
 | Upper and lower threshold about the middle one | quantizer | 1 to 2 unit steps | 1.38 to 1.60 | met |
@@ -86,8 +84,8 @@ The project's own rows, from the same runs:
 | VMID settling after a 7 pC reset kick | bias | at most 15 us | 14.4 us worst (ss_cold) | met |
 | Comparator leakage, strobe low | comparator | at most 2 nA | 0.21 nA worst (ff_hot) | met |
 
-At tt the conversions read codes 3304, 6798 and 10292 for 4.5, 6.0 and 7.5 pF, with coarse bands
-3, 6 and 10. The readings sit 6 to 8 fF low at every corner, which is a gain and offset error that
+At tt the conversions read codes 3303, 6798 and 10293 for 4.5, 6.0 and 7.5 pF, with coarse bands
+3, 6 and 9. The readings sit 6 to 8 fF low at every corner, which is a gain and offset error that
 the untrimmed rows allow. The unit and the baseline of every reading are the bank's own, read from
 the netlist that runs, so the extracted wiring between each bottom plate and the sense node (about
 19 fF a unit) counts as part of the unit. The routed logic draws 0.19 uW at tt (`flow`, from a
@@ -113,11 +111,14 @@ at the unit of each locked corner, over 4 to 8 pF in steps of 1/300 pF, rounding
 
 ## Simulation time
 
-One conversion (4.3 ms of simulated time) takes 7.8 to 9.2 CPU-minutes on one ngspice thread in
-the CI run of commit ad72191 (an 8-core 2.0 GHz machine with every core busy, the `cpu_min_*`
+One conversion (4.3 ms of simulated time) takes 1.2 to 1.5 CPU-minutes on one ngspice thread in
+the CI run of commit ea2756e (an 8-core AMD EPYC machine with every core busy, the `cpu_min_*`
 figures of the convert and leads runs at 4.5 and 7.5 pF). The 6.0 pF conversion, which also splits
-the supply current by block through 62 zero-volt sources, took 9.0 to 13.9 CPU-minutes. The plan
-asks for 2 minutes, and the speed issue for 0.4 of the third release's conversion.
+the supply current by block through 44 zero-volt sources, took 1.4 to 2.1 CPU-minutes. The plan
+asks for 2 minutes, and the speed issue for 0.4 of the third release's conversion, which has not
+been measured on this machine. The CI run of commit ad72191, on an 8-core 2.0 GHz machine, took
+7.8 to 9.2 CPU-minutes a conversion, so the figure depends on the machine far more than on the
+settings below.
 
 The decks use KLU, device bypass, steps of up to 5 us and the truncation tolerance of 1 that
 ngspice sets once the logic's bridges are in the circuit. ngspice's own tolerance of 7, with every
@@ -133,21 +134,22 @@ table of codes under each setting and the runs behind it.
 
 Each run of a command bench converts one input at a time, so CI never runs more ngspice processes
 than `signoff` hands out cores. `signoff` starts the runs in the order of the rows, so the convert
-runs, which the locked rows name first, start at once. In the CI run of commit 5873019 a `convert` run took 23 to 24 minutes, a `wakeup` run, with two
-conversions and a power-down, 13 to 13.5 minutes, a plain run of the model bench 8.6 to 8.9 minutes,
-and the flow 5 minutes. Their time-outs of 180, 150, 60 and 60 minutes keep each run within half of its time-out
-on a machine 2.5 times slower. The planted faults share the cores among them, so
-`cint2_at_cs2_size` reruns the model bench's 15 seeded runs two at a time.
+runs, which the locked rows name first, start at once. In the CI run of commit ea2756e a `convert`
+run took 4.1 to 4.8 minutes, a `wakeup` run, with two conversions and a power-down, 2.6 to 2.8
+minutes, a plain run of the model bench 1.7 minutes, a `leads` run 4.1 to 4.5 minutes and the flow
+1.4 minutes. Their time-outs of 180, 150, 60, 180 and 60 minutes were set on the 2.0 GHz machine,
+where the convert, wakeup, model and flow runs took up to 24, 13.5, 8.9 and 5 minutes (CI run of
+commit 5873019). The planted faults share the cores
+among them, so `cint2_at_cs2_size` reruns the model bench's 15 seeded runs two at a time.
 
-`bash .ci/run` on a clean clone, with an empty HOME and `../shared` beside it, took 1 h 30 min 7 s
-on 8 cores with no other simulation on the machine, and 479 CPU-minutes in all (28503 s of user and
-248 s of system time of every process of the run, from `/usr/bin/time -v`, commit ad72191). Of
-that, the rows of `signoff run signoff/cdc.toml` took 4504 s, its three planted faults 802 s and the
-tests 71 s. The `leads` bench, new in this run, starts after the locked rows' runs and converts its
-three inputs one after another, so it ran alone at the end for about 25 minutes. The 42
-conversions of the convert, leads, wakeup and model benches make up most of the time. It is over
-the 30 minutes and 180 CPU-minutes that CI aims at, and it is listed as open. On a machine with 2
-cores the same CPU time would take about four hours, past CI's 120 minutes.
+`bash .ci/run` on a clean clone, with an empty HOME and `../shared` beside it, took 14 min 39 s on
+8 cores with no other simulation on the machine, and 76 CPU-minutes in all (4539 s of user and
+34 s of system time of every process of the run, from `/usr/bin/time -v`, commit ea2756e). Of
+that, the rows of `signoff run signoff/cdc.toml` took 672 s, its three planted faults 183 s and the
+tests 17 s. The 42 conversions of the convert, leads, wakeup and model benches make up most of the
+time. This is within the 30 minutes and 180 CPU-minutes that CI aims at. Counting CPU time alone,
+a machine with 2 cores of the same speed would take about 40 minutes, within CI's 120 minutes. The
+CI run of commit ad72191 on the 2.0 GHz machine took 1 h 30 min and 479 CPU-minutes.
 
 Every open item, with its reason, is listed in `signoff/pending`.
 
