@@ -798,7 +798,7 @@ differences of the solution. The decision must be held from the strobe to the lo
 edge by a stage that ignores the inputs (for example, the strobe falling once the latch has
 regenerated, so that the set-reset latch holds alone), or the logic must sample it before the reset
 moves the inputs. Both ``leads`` rows were pending until the plate drivers' NAND moved to VREF
-(below). With it, the same conversion keeps band 8 and both rows are met at every corner, but the
+(below). With it, the same conversion keeps band 8 and both rows are met at every locked corner, but the
 decision is still held by the StrongARM with its strobe high, so the hazard is not mended.
 
 Plate drivers drew from VREF in power-down at 1.62 V
